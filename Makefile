@@ -1,0 +1,54 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := brunt_primary brunt_secondary brunt_timer brunt_driver brunt_clamp rx_tia
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+MODE ?= PS
+CORNER ?= typical
+KV ?= 2
+
+.PHONY: all netlists test pytest signoff hbm noise testmode tlp clean
+
+all: netlists
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
+	@grep -q '^.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# CHECKS
+test: netlists pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# BENCHES
+# The arguments are checked before anything is built, so a bad one writes nothing.
+hbm:
+	@python3 -m brunt_tools.hbm --check '$(MODE)' '$(CORNER)' '$(KV)'
+	@$(MAKE) --no-print-directory netlists
+	python3 -m brunt_tools.hbm '$(MODE)' '$(CORNER)' '$(KV)'
+
+noise: netlists
+	signoff sim signoff/brunt.toml noise --corner typical
+
+testmode: netlists
+	signoff sim signoff/brunt.toml testmode --corner fast --at vdd=1.32 --at temp=85
+
+tlp:
+	@echo "make tlp is not built yet; it is listed in signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

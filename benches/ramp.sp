@@ -1,0 +1,28 @@
+BRUNT supply ramp
+.include $ROOT/benches/pins.inc
+.include $ROOT/cells/brunt.spice
+
+* SUPPLY
+* 0 to vdd in 10 us from a cold start, through the bond and 0.5 ohm of supply impedance
+vsup SUP 0 pwl(0 0 10u {vdd})
+rsup SUP PIN_VDD 0.5
+xbvdd PIN_VDD VDD bond
+xbvss 0 VSS bond
+rtm TM VSS 1k
+
+xdut PAD RXIN VDD VSS TM brunt
+xrx RXIN OUT VDD VSS rx_tia
+cout OUT VSS 20f
+cpd PAD VSS 500f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rxin) @r.xdut.rbard[i]
+tran 5n 15u
+let RXIN = v(rxin)
+let ICLAMP = @r.xdut.rbard[i]
+wrdata ramp.txt RXIN ICLAMP
+.endc
+.end

@@ -1,0 +1,24 @@
+BRUNT test mode leakage
+.include $ROOT/benches/pins.inc
+.include $ROOT/cells/brunt.spice
+
+* The receiver is left out, because its feedback resistor would set the pad current.
+vsup PIN_VDD 0 {vdd}
+xbvdd PIN_VDD VDD bond
+xbvss 0 VSS bond
+vtm TM 0 {vdd}
+vpad PAD 0 0.6
+
+xdut PAD RXIN VDD VSS TM brunt
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vsup) i(vpad)
+tran 50n 20u
+let IRAIL = i(vsup)
+let IPAD = i(vpad)
+wrdata testmode.txt IRAIL IPAD
+.endc
+.end

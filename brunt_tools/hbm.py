@@ -1,0 +1,105 @@
+import glob
+import os
+import subprocess
+import sys
+import tomllib
+
+from . import measure
+from .post import HBM_COLUMNS, secondary_instances
+from .wrdata import WaveformError, read_wrdata
+
+CONFIG = "signoff/brunt.toml"
+LIMITS = "signoff/brunt.limits.toml"
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
+
+
+def parse(mode, corner, kv):
+    """Check the make arguments before anything is run or written."""
+    mode = mode.lower()
+    if mode not in measure.HBM_MODES:
+        raise ValueError(f"MODE must be one of PS, NS, PD, ND, not '{mode.upper()}'")
+    known = corners()
+    if corner not in known:
+        raise ValueError(f"CORNER must be one of {', '.join(known)}, not '{corner}'")
+    try:
+        volts = float(kv)
+    except ValueError:
+        raise ValueError(f"KV must be a number of kilovolts, not '{kv}'") from None
+    if not 0 < volts <= 8:
+        raise ValueError(f"KV must lie above 0 and at most 8 kV, not {kv}")
+    return mode, corner, volts
+
+
+def plot(waves, figures, title, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time = waves["time"] * 1e9
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5.5))
+    upper.plot(time, waves["PAD"] - waves["VSS"], label="pad to VSS")
+    upper.plot(time, waves["VDD"] - waves["VSS"], label="rail (VDD to VSS)")
+    upper.plot(time, waves["RXIN"] - waves["VSS"], label="receiver gate to VSS")
+    upper.set_ylabel("V")
+    upper.legend(loc="upper right", fontsize=8)
+    upper.grid(alpha=0.3)
+    upper.set_title(title, fontsize=10)
+    lower.plot(time, abs(waves["ISTRIKE"]), label="strike")
+    lower.plot(time, abs(waves["ICLAMP"]), label="clamp")
+    lower.set_ylabel("A")
+    lower.set_xlabel("ns")
+    lower.set_xlim(0, 100)
+    lower.legend(loc="upper right", fontsize=8)
+    lower.grid(alpha=0.3)
+    figure.text(0.01, 0.005, f"gate {figures['gate_oxide_v']:.2f} V, pad {figures['pad_peak_v']:.2f} V", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def main(argv):
+    check_only = argv[:1] == ["--check"]
+    if check_only:
+        argv = argv[1:]
+    if len(argv) != 3:
+        print("usage: python3 -m brunt_tools.hbm [--check] MODE CORNER KV", file=sys.stderr)
+        return 2
+    try:
+        mode, corner, kv = parse(*argv)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    if check_only:
+        return 0
+
+    bench = f"hbm_{mode}"
+    run = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"kv={kv}"])
+    if run.returncode != 0:
+        return run.returncode
+    found = glob.glob(f"build/signoff/brunt.sim.{bench}/spec/{bench}/{corner}*/hbm.txt")
+    if len(found) != 1:
+        print(f"error: expected one record of {bench} at {corner}, found {len(found)}", file=sys.stderr)
+        return 1
+    try:
+        waves = read_wrdata(found[0], HBM_COLUMNS)
+        count = secondary_instances(os.path.join(os.path.dirname(found[0]), "cells.spice"))
+        figures = measure.hbm_figures(waves, mode, count)
+    except WaveformError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    os.makedirs("build/hbm", exist_ok=True)
+    path = f"build/hbm/hbm_{mode}_{corner}_{kv:g}kv.png"
+    plot(waves, figures, f"{mode.upper()} {kv:g} kV HBM at {corner}, schematic", path)
+    print(f"plot: {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

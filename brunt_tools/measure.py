@@ -1,0 +1,149 @@
+import numpy as np
+
+from .wrdata import WaveformError
+
+# Strike polarity and grounded pin of each HBM mode.
+HBM_MODES = {
+    "ps": {"sign": 1.0, "ground": "VSS"},
+    "ns": {"sign": -1.0, "ground": "VSS"},
+    "pd": {"sign": 1.0, "ground": "VDD"},
+    "nd": {"sign": -1.0, "ground": "VDD"},
+}
+
+
+def _check(time, *waves):
+    if len(time) < 2:
+        raise WaveformError("fewer than two samples")
+    for wave in waves:
+        if len(wave) != len(time):
+            raise WaveformError("waveform and time differ in length")
+
+
+def crossing_time(time, wave, level, rising=True, start=0.0):
+    """First time at or after start at which wave is at or beyond level in the given sense, interpolated."""
+    _check(time, wave)
+    sign = 1.0 if rising else -1.0
+    above = sign * (np.asarray(wave) - level) >= 0
+    candidates = np.nonzero(above & (time >= start))[0]
+    if len(candidates) == 0:
+        return None
+    index = candidates[0]
+    if index == 0 or time[index - 1] < start or above[index - 1]:
+        return float(time[index])
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = wave[index - 1], wave[index]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def longest_interval(time, wave, level):
+    """Longest stretch of time over which wave stays at or above level, with interpolated edges."""
+    _check(time, wave)
+    wave = np.asarray(wave)
+    above = wave >= level
+    best = 0.0
+    index = 0
+    count = len(time)
+    while index < count:
+        if not above[index]:
+            index += 1
+            continue
+        start = index
+        while index < count and above[index]:
+            index += 1
+        end = index - 1
+        t_start = time[start]
+        if start > 0:
+            t0, t1, v0, v1 = time[start - 1], time[start], wave[start - 1], wave[start]
+            t_start = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        t_end = time[end]
+        if end < count - 1:
+            t0, t1, v0, v1 = time[end], time[end + 1], wave[end], wave[end + 1]
+            t_end = t0 + (v0 - level) * (t1 - t0) / (v0 - v1)
+        best = max(best, t_end - t_start)
+    return float(best)
+
+
+def settle_time(time, wave, t_from, band, final_window=0.05):
+    """Time from t_from to the last exit of wave from a band around its final value, never negative.
+
+    The final value is the mean over the last final_window share of the record, which must lie after t_from.
+    """
+    _check(time, wave)
+    wave = np.asarray(wave)
+    if time[-1] <= t_from:
+        raise WaveformError("the record ends before the settling starts")
+    tail = time >= time[-1] - final_window * (time[-1] - time[0])
+    if time[tail][0] < t_from:
+        raise WaveformError("the final window starts before the settling starts")
+    final = float(np.mean(wave[tail]))
+    outside = np.abs(wave - final) > band
+    after = np.nonzero(outside & (time >= t_from))[0]
+    if len(after) == 0:
+        return 0.0
+    last = after[-1]
+    if last == len(time) - 1:
+        raise WaveformError("the waveform is still outside the band at the end of the record")
+    return float(max(time[last + 1] - t_from, 0.0))
+
+
+def tail_mean(time, wave, share=0.1):
+    """Mean of a waveform over the last share of its record."""
+    _check(time, wave)
+    tail = time >= time[-1] - share * (time[-1] - time[0])
+    return float(np.mean(np.asarray(wave)[tail]))
+
+
+def hbm_figures(waves, mode, secondary_instances):
+    """Figures of one HBM strike, each a magnitude in the sense of its row.
+
+    waves holds time, PAD, RXIN, VDD, VSS, GATE, TM, TMI (die nodes), ISTRIKE (into the pad),
+    ICLAMP (clamp drain current) and ISEC (secondary rail strap current, P then N).
+    """
+    if mode not in HBM_MODES:
+        raise WaveformError(f"unknown HBM mode {mode}")
+    if secondary_instances < 1:
+        raise WaveformError("the secondary has no diode instances")
+    sign = HBM_MODES[mode]["sign"]
+    ground = waves[HBM_MODES[mode]["ground"]]
+    time = waves["time"]
+    pad, rxin, vdd, vss = waves["PAD"], waves["RXIN"], waves["VDD"], waves["VSS"]
+    _check(time, pad, rxin, vdd, vss, ground)
+
+    figures = {}
+    figures["gate_oxide_v"] = float(np.max(np.maximum(np.abs(rxin - vss), np.abs(vdd - rxin))))
+    figures["pad_peak_v"] = float(max(np.max(sign * (pad - ground)), 0.0))
+    figures["rail_peak_v"] = float(np.max(vdd - vss))
+    figures["tm_pin_peak_v"] = float(np.max(np.abs(waves["TM"] - vss)))
+    figures["tmi_peak_v"] = float(np.max(np.abs(waves["TMI"] - vss)))
+
+    # SECONDARY DROP AND SHARE
+    if sign > 0:
+        figures["sec_drop_v"] = float(max(np.max(rxin - vdd), 0.0))
+        strap = waves["ISECP"]
+    else:
+        figures["sec_drop_v"] = float(max(np.max(vss - rxin), 0.0))
+        strap = waves["ISECN"]
+    figures["sec_inst_ma"] = 1e3 * float(np.max(np.abs(strap))) / secondary_instances
+
+    # JUNCTIONS AND HV OXIDES
+    pairs = [pad - vdd, pad - vss, vdd - vss]
+    figures["junction_max_v"] = float(max(np.max(np.abs(pair)) for pair in pairs))
+    gate = waves["GATE"]
+    pairs += [gate - vss, vdd - gate]
+    figures["oxide_max_v"] = float(max(np.max(np.abs(pair)) for pair in pairs))
+
+    # CLAMP TURN-ON
+    strike = np.abs(waves["ISTRIKE"])
+    clamp = np.abs(waves["ICLAMP"])
+    figures["strike_peak_a"] = float(np.max(strike))
+    figures["clamp_peak_a"] = float(np.max(clamp))
+    if mode in ("ps", "nd"):
+        start = crossing_time(time, strike, 0.1 * figures["strike_peak_a"])
+        if start is None:
+            raise WaveformError("the strike current never rises")
+        share = clamp - 0.5 * strike
+        half = crossing_time(time, share, 0.0, start=start)
+        if half is None:
+            raise WaveformError("the clamp never carries half the strike current")
+        figures["clamp_half_ns"] = 1e9 * half
+    return figures

@@ -1,0 +1,95 @@
+import os
+import re
+import sys
+
+from . import measure
+from .wrdata import WaveformError, read_wrdata
+
+HBM_COLUMNS = ["PAD", "RXIN", "VDD", "VSS", "GATE", "TM", "TMI", "ISTRIKE", "ICLAMP", "ISECP", "ISECN"]
+
+
+def secondary_instances(netlist):
+    """Count the forward-biased diode units of the secondary, P side, in the run's cell netlist."""
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise WaveformError(f"cannot read {netlist}: {error}") from error
+    body = re.search(r"^\.subckt brunt_secondary .*?^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise WaveformError(f"{netlist}: no brunt_secondary")
+    units = re.findall(r"^x\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_pmos\b", body.group(0), re.M | re.I)
+    return len(units)
+
+
+def hbm(folder, mode):
+    waves = read_wrdata(os.path.join(folder, "hbm.txt"), HBM_COLUMNS)
+    count = secondary_instances(os.path.join(folder, "cells.spice"))
+    return measure.hbm_figures(waves, mode, count)
+
+
+def hold(folder):
+    waves = read_wrdata(os.path.join(folder, "hold.txt"), ["ICLAMP"])
+    return {"on_time_us": 1e6 * measure.longest_interval(waves["time"], waves["ICLAMP"], 0.1)}
+
+
+def ramp(folder, ramp_end):
+    waves = read_wrdata(os.path.join(folder, "ramp.txt"), ["ICLAMP", "RXIN"])
+    time = waves["time"]
+    return {
+        "clamp_peak_ma": 1e3 * float(max(abs(waves["ICLAMP"]))),
+        "tia_settle_us": 1e6 * measure.settle_time(time, waves["RXIN"], ramp_end, 0.01),
+    }
+
+
+def step(folder, step_start):
+    waves = read_wrdata(os.path.join(folder, "step.txt"), ["GATE"])
+    time = waves["time"]
+    after = time >= step_start
+    if not after.any():
+        raise WaveformError("the record ends before the step")
+    return {"gate_peak_v": float(max(abs(waves["GATE"][after])))}
+
+
+def testmode(folder):
+    waves = read_wrdata(os.path.join(folder, "testmode.txt"), ["IRAIL", "IPAD"])
+    time = waves["time"]
+    return {
+        "rail_ua": 1e6 * abs(measure.tail_mean(time, waves["IRAIL"])),
+        "pad_na": 1e9 * abs(measure.tail_mean(time, waves["IPAD"])),
+    }
+
+
+def quiescent(folder):
+    waves = read_wrdata(os.path.join(folder, "quiescent.txt"), ["IRAIL"])
+    return {"rail_na": 1e9 * abs(measure.tail_mean(waves["time"], waves["IRAIL"]))}
+
+
+def main(argv):
+    if len(argv) < 1:
+        raise SystemExit("usage: python3 -m brunt_tools.post BENCH [ARG]")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    bench, args = argv[0], argv[1:]
+    try:
+        if bench == "hbm":
+            figures = hbm(folder, args[0])
+        elif bench == "ramp":
+            figures = ramp(folder, float(args[0]))
+        elif bench == "step":
+            figures = step(folder, float(args[0]))
+        elif bench in ("hold", "testmode", "quiescent"):
+            figures = globals()[bench](folder)
+        else:
+            raise SystemExit(f"unknown bench {bench}")
+    except (WaveformError, IndexError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,115 @@
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+from brunt_tools import post
+from brunt_tools.wrdata import WaveformError, read_wrdata
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
+
+
+# READER
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        read_wrdata(tmp_path / "none.txt", ["PAD"])
+
+
+def test_garbled_number_fails():
+    with pytest.raises(WaveformError):
+        read_wrdata(os.path.join(CASES, "hbm_garbled.txt"), ["PAD"])
+
+
+def test_truncated_row_fails():
+    with pytest.raises(WaveformError):
+        read_wrdata(os.path.join(CASES, "hbm_truncated.txt"), ["PAD"])
+
+
+def test_missing_column_fails():
+    with pytest.raises(WaveformError):
+        read_wrdata(os.path.join(CASES, "ramp_short.txt"), ["GATE"])
+
+
+def test_not_finite_fails(tmp_path):
+    path = tmp_path / "nan.txt"
+    write_wrdata(path, {"time": [0, 1, 2], "GATE": [0.0, float("nan"), 0.0]})
+    with pytest.raises(WaveformError):
+        read_wrdata(path, ["GATE"])
+
+
+# NETLIST COUNT
+def test_secondary_instances_counts_the_p_side():
+    assert post.secondary_instances(os.path.join(CASES, "secondary.spice")) == 3
+
+
+def test_secondary_instances_without_the_cell_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* nothing\n")
+    with pytest.raises(WaveformError):
+        post.secondary_instances(path)
+
+
+# BENCH FIGURES
+def test_ramp_peak_and_settle(tmp_path):
+    time = np.linspace(0, 15e-6, 1501)
+    rxin = np.where(time < 10e-6, 0.0, 0.6 - 0.05 * np.exp(-(time - 10e-6) / 0.5e-6))
+    clamp = np.where(np.abs(time - 4e-6) < 0.1e-6, 0.4e-3, 1e-6)
+    write_wrdata(tmp_path / "ramp.txt", {"time": time, "RXIN": rxin, "ICLAMP": clamp})
+    figures = post.ramp(tmp_path, 10e-6)
+    assert figures["clamp_peak_ma"] == pytest.approx(0.4, rel=1e-3)
+    # 0.05 exp(-t/tau) = 0.01 at t = tau ln 5
+    assert figures["tia_settle_us"] == pytest.approx(0.805, rel=0.02)
+
+
+def test_ramp_on_a_short_record_fails():
+    folder = os.path.join(CASES)
+    with pytest.raises(WaveformError):
+        shutil.copy(os.path.join(folder, "ramp_short.txt"), os.path.join(folder, "ramp.txt"))
+        try:
+            post.ramp(folder, 10e-6)
+        finally:
+            os.remove(os.path.join(folder, "ramp.txt"))
+
+
+def test_hold_counts_the_time_above_100_ma(tmp_path):
+    time = np.linspace(0, 5e-6, 5001)
+    clamp = np.where((time > 0.1e-6) & (time < 1.4e-6), 0.25, 0.02)
+    write_wrdata(tmp_path / "hold.txt", {"time": time, "ICLAMP": clamp})
+    assert post.hold(tmp_path)["on_time_us"] == pytest.approx(1.3, rel=0.01)
+
+
+def test_step_reads_only_after_the_step(tmp_path):
+    time = np.linspace(0, 4e-6, 401)
+    gate = np.where(time < 1e-6, 0.5, 0.0) + np.where(np.abs(time - 2.1e-6) < 0.05e-6, 0.12, 0.0)
+    write_wrdata(tmp_path / "step.txt", {"time": time, "GATE": gate})
+    assert post.step(tmp_path, 2e-6)["gate_peak_v"] == pytest.approx(0.12, rel=1e-3)
+
+
+def test_testmode_magnitudes(tmp_path):
+    time = np.linspace(0, 20e-6, 201)
+    write_wrdata(tmp_path / "testmode.txt",
+                 {"time": time, "IRAIL": np.full_like(time, -1.2e-6), "IPAD": np.full_like(time, 7e-9)})
+    figures = post.testmode(tmp_path)
+    assert figures["rail_ua"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["pad_na"] == pytest.approx(7.0, rel=1e-3)
+
+
+def test_main_without_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        post.main(["hold"])
+
+
+def test_main_reports_a_missing_record(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["quiescent"]) == 1
+    assert "error" in capsys.readouterr().err
