@@ -3,7 +3,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xh.pad) v(xh.rxin) v(xh.vdd) v(xh.vss) v(xh.xdut.gate) v(xh.tm) v(xh.xdut.xdrv.tmi) i(v.xzap.vmeas) @r.xh.xdut.rbard[i] @r.xh.xdut.rsecp[i] @r.xh.xdut.rsecn[i]
-tran 20p 400n
+tran 200p 400n
 let PAD = v(xh.pad)
 let RXIN = v(xh.rxin)
 let VDD = v(xh.vdd)

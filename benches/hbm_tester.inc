@@ -2,12 +2,13 @@
 
 * HBM TESTER
 * A step of the charge voltage behind an uncharged 100 pF is the charged 100 pF with a closing switch.
+* The 1 pF stray sits across the 1.5 kohm resistor, ahead of the 5 uH series inductance.
 .subckt hbm_tester OUT GND polarity=1
 vzap STEP GND pwl(0 0 5n {polarity*kv*1000})
 cesd STEP N1 100p
 resd N1 N2 1.5k
 lesd N2 N3 5u
-cs N1 N3 1p
+cs N1 N2 1p
 vmeas N3 OUT 0
 ct OUT GND 10p
 .ends hbm_tester

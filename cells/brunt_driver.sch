@@ -13,7 +13,7 @@ C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RTM
 w=0.5u
 l=338u
 model=rhigh
-body=sub!
+body=VSS
 spiceprefix=X
 b=0
 m=1
@@ -25,7 +25,7 @@ C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=RTI
 w=0.5u
 l=676u
 model=rhigh
-body=sub!
+body=VSS
 spiceprefix=X
 b=0
 m=1
@@ -41,7 +41,7 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 2 0 {name=l5 lab=TMI}
 C {devices/lab_pin.sym} 0 430 2 0 {name=l6 lab=VSS}
-T {holds TMI at a strike} 40 390 0 0 0.2 0.2 {}
+T {holds TMI at a strike, 2 pF} 40 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=MN1T
 l=0.45u
 w=2u
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 420 -170 2 0 {name=l15 lab=NORX}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l16 lab=TMI}
 C {devices/lab_pin.sym} 420 -230 2 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 420 -200 2 0 {name=l18 lab=VDD}
-T {TMI pull-up near VDD} 460 -210 0 0 0.2 0.2 {}
+T {TMI pull-up on the rail side} 460 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MP1T
 l=0.4u
 w=4u
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 820 30 2 0 {name=l23 lab=GB}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l24 lab=NOR}
 C {devices/lab_pin.sym} 820 -30 2 0 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 820 0 2 0 {name=l26 lab=VDD}
-T {taper 10} 860 -10 0 0 0.2 0.2 {}
+T {taper about 10} 860 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=MN2
 l=0.45u
 w=12u
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 820 170 2 0 {name=l27 lab=GB}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l28 lab=NOR}
 C {devices/lab_pin.sym} 820 230 2 0 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 820 200 2 0 {name=l30 lab=VSS}
-T {taper 10} 860 190 0 0 0.2 0.2 {}
+T {taper about 10} 860 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MP3
 l=0.4u
 w=250u
@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 1220 30 2 0 {name=l31 lab=GATE}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l32 lab=GB}
 C {devices/lab_pin.sym} 1220 -30 2 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1220 0 2 0 {name=l34 lab=VDD}
-T {drives 20 pF of clamp gate} 1260 -10 0 0 0.2 0.2 {}
+T {drives the clamp gate} 1260 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MN3
 l=0.45u
 w=100u
@@ -145,4 +145,4 @@ C {devices/lab_pin.sym} 1220 170 2 0 {name=l35 lab=GATE}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l36 lab=GB}
 C {devices/lab_pin.sym} 1220 230 2 0 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 1220 200 2 0 {name=l38 lab=VSS}
-T {holds the gate at a step} 1260 190 0 0 0.2 0.2 {}
+T {holds the gate low at a step} 1260 190 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@ C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RE
 w=0.5u
 l=338u
 model=rhigh
-body=sub!
+body=VSS
 spiceprefix=X
 b=0
 m=1
@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 420 30 2 0 {name=l5 lab=HOLD}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=DET}
 C {devices/lab_pin.sym} 420 -30 2 0 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l8 lab=VDD}
-T {sets HOLD within ns} 460 -10 0 0 0.2 0.2 {}
+T {sets HOLD on a fast edge} 460 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=CH
 model=cap_cmim
 w=41u
@@ -54,7 +54,7 @@ C {sg13g2_pr/rhigh.sym} 400 400 0 0 {name=RH
 w=0.5u
 l=676u
 model=rhigh
-body=sub!
+body=VSS
 spiceprefix=X
 b=0
 m=1
@@ -66,14 +66,14 @@ C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=RT
 w=0.5u
 l=338u
 model=rhigh
-body=sub!
+body=VSS
 spiceprefix=X
 b=0
 m=1
 }
 C {devices/lab_pin.sym} 800 -30 2 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 800 30 2 0 {name=l14 lab=TRIG}
-T {TRIG pull-up, 1 Mohm} 840 -10 0 0 0.2 0.2 {}
+T {TRIG pull-up, 1 Mohm. A resistor rather than a weak PMOS, so that TRIG follows VDD below the PMOS threshold on a slow ramp.} 840 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=MHN
 l=0.45u
 w=10u
@@ -95,4 +95,4 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 2 0 {name=l19 lab=TRIG}
 C {devices/lab_pin.sym} 800 430 2 0 {name=l20 lab=VSS}
-T {tau_t near 0.15 us} 840 390 0 0 0.2 0.2 {}
+T {keeps TRIG low at a strike, tau near 0.15 us} 840 390 0 0 0.2 0.2 {}

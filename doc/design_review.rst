@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before circuit work by reviewers who had only the specification, the plan and the locked
+limits. They worked concrete cases through it by hand and reported faults they could show. A second reading of the
+plan found five more cases (S1 to S5). This table keeps each finding, its fix and the bench or run that covers it.
+Where a fix belongs to a part that is not built yet, the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Every HBM mode at 2 kV. The hv model cards put the PSP bulk resistance (rjundo, rwello) in series with each
+       drain junction, so 150 um primaries drop about 20 V at 1.33 A and the pad reaches 13 V or more.
+     - serious
+     - Primaries of about 2.5 mm each, built from single-finger 10 um units, hold the pad row. They add about
+       2.5 pF, so the capacitance and noise rows miss and stay pending with their figures.
+     - ``primary`` bench (one unit and the whole cell at 1.33 A), ``cap`` bench
+   * - R2
+     - PS and ND at -20 C. A lv secondary diode near its IMAX drops about 1.0 V, so a 2.05 V rail puts the gate
+       above 3.0 V.
+     - serious
+     - Secondary budget of 1.0 V, clamp rail of at most 1.90 V at every corner, secondaries split into instances
+       below IMAX, receiver taps on the clamp bars.
+     - HBM benches print ``sec_drop_v`` and ``sec_inst_ma`` at every corner
+   * - R3
+     - PS and ND with TM floating. A TM gate over an n-well at VDD follows the rail and turns the clamp off through
+       the NOR.
+     - serious
+     - TM enters only the small first stage, behind an rhigh pull-down and a cap_cmim to VSS.
+     - HBM benches print ``tmi_peak_v``
+   * - R4
+     - The first nanoseconds of PS and ND. About 55 pC on the rail reaches the gate limit before a slow driver
+       turns the clamp on.
+     - serious
+     - The turn-on is budgeted as charge, and the trigger chain starts in its firing state from an unpowered
+       rail.
+     - HBM benches print ``rail_peak_v`` and ``clamp_half_ns``
+   * - R5
+     - The ramp row at fast transistors with slow passives and the hold row at the fast corner. A plain RC
+       trigger stays armed on the ramp about 5 times longer than its shortest hold.
+     - serious
+     - Replaced by S4. Two crossing corners are locked, the ramp is judged over its whole length and its
+       mismatch samples run at fast_cold.
+     - ``ramp`` and ``hold`` rows at five corners, ramp mismatch row
+   * - R6
+     - Every PS and ND run puts 3.4 to 4.5 V across a primary junction, above the 3.3 V device rating.
+     - moderate
+     - Junction and hv oxide voltages are held below 5 V, half the breakdown of the kit's ESD diode models.
+     - HBM benches print ``junction_max_v`` and ``oxide_max_v``
+   * - R7
+     - A broken layout, or an extracted row run on the schematic, passes the models configuration.
+     - serious
+     - Each drawn cell gets its own analog configuration, and rows still on the schematic are listed as pending.
+     - not built yet, listed in ``signoff/pending``
+   * - R8
+     - Figures that pass by sign or start state, such as a plain maximum of an NS pad voltage.
+     - moderate
+     - Every figure is a magnitude in the sense of its row, settling is floored at zero, the hold starts
+       unpowered.
+     - ``tests/test_measure.py`` and ``tests/test_post.py``, with a negative strike of known peak
+   * - R9
+     - Noise with 300 fF added and 80 ohm of series resistance gives a ratio of 1.65 to 1.75, not 1.6.
+     - moderate
+     - Rs near 60 ohm, and the receiver is never resized to move the ratio.
+     - ``noise`` bench at typical
+   * - R10
+     - About 45 HBM runs fit 30 minutes of CI only if each takes under a minute.
+     - moderate
+     - Benches save only the nodes they measure.
+     - CI log times
+   * - S1
+     - ND with TM floating in the socket. About 5 pF from the TM pin to tester ground (here VDD) lifts TM to about
+       70% of the rail, and the 1 Mohm pull-down recovers in microseconds.
+     - serious
+     - The pull-down stays at the pin, and about 2 Mohm of rhigh leads to the NOR input, which carries the
+       cap_cmim. Every HBM bench loads TM with 10 pF to the grounded pin.
+     - HBM benches print ``tm_pin_peak_v`` and ``tmi_peak_v``
+   * - S2
+     - Every HBM mode without the receiver's 10 pF decoupling, which the macro does not contain. The same charge on
+       17 pF instead of 27 pF puts the gate above 4 V.
+     - serious
+     - The benches carry no decoupling. Any rail capacitance that the turn-on needs sits inside brunt_clamp.
+     - every HBM bench
+   * - S3
+     - The clamp's own finger, via and bar resistance lies between the receiver taps, yet the benches lumped it at
+       the pad. 80 mohm inside the clamp moves the gate by 0.1 V unseen.
+     - serious
+     - The top cell places the clamp's metal in series with its drain and source, inside the taps, and only the
+       rest of the path stays at the pad. The drawn figure replaces the estimate once the layout exists.
+     - HBM benches; the drawn figure is not built yet and is listed in ``signoff/pending``
+   * - S4
+     - The ramp and hold rows together. Changing the timer's tau or trip ratio moves the hold and the ramp release
+       together, so no plain RC chain meets both.
+     - serious
+     - The timer is a short RC edge detector that sets a separate rhigh and cap_cmim hold node. The detector
+       tracks the 10 us ramp, so the ramp never sets the hold node.
+     - ``ramp``, ``step`` and ``hold`` rows at five corners
+   * - S5
+     - Rows marked extracted pass on schematic netlists, because the only configuration is of kind models.
+     - serious
+     - One analog configuration per drawn cell, and the extracted rows read its extracted netlist. Until the
+       layouts exist, each such row stands in ``signoff/pending`` as schematic.
+     - not built yet, listed in ``signoff/pending``
