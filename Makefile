@@ -10,7 +10,7 @@ MODE ?= PS
 CORNER ?= typical
 KV ?= 2
 
-.PHONY: all netlists test pytest signoff hbm noise testmode tlp clean
+.PHONY: all netlists test pytest signoff unpowered hbm noise testmode tlp clean
 
 all: netlists
 
@@ -46,6 +46,22 @@ noise: netlists
 
 testmode: netlists
 	signoff sim signoff/brunt.toml testmode --corner fast --at vdd=1.32 --at temp=85
+
+# UNPOWERED BENCHES AT EVERY CORNER
+# The locked HBM and hold rows give no reason for a bench without a supply, so signoff run leaves them open.
+# Until the lock carries that reason, this prints their figures corner by corner, and judges nothing.
+UNPOWERED := hbm_ps hbm_ns hbm_pd hbm_nd hold
+CORNERS := typical slow fast slow_hot fast_cold
+
+unpowered: netlists
+	@mkdir -p build/unpowered
+	@for bench in $(UNPOWERED); do \
+	  ( for corner in $(CORNERS); do \
+	      at=$$(case $$bench in hbm_*) echo "--at kv=2";; esac); \
+	      signoff sim signoff/brunt.toml $$bench --corner $$corner $$at || exit 1; \
+	    done ) > build/unpowered/$$bench.log 2>&1 & \
+	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	cat $(UNPOWERED:%=build/unpowered/%.log); exit $$status
 
 tlp:
 	@echo "make tlp is not built yet; it is listed in signoff/pending" >&2; exit 1
