@@ -10,7 +10,7 @@ MODE ?= PS
 CORNER ?= typical
 KV ?= 2
 
-.PHONY: all netlists test pytest signoff unpowered hbm noise testmode tlp clean
+.PHONY: all netlists test pytest signoff unpowered blocks hbm noise testmode tlp clean
 
 all: netlists
 
@@ -62,6 +62,12 @@ unpowered: netlists
 	    done ) > build/unpowered/$$bench.log 2>&1 & \
 	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
 	cat $(UNPOWERED:%=build/unpowered/%.log); exit $$status
+
+# BLOCK BENCHES
+# The primary forward drop and the receiver's own bandwidth are judged by no row, so signoff run skips them.
+blocks: netlists
+	signoff sim signoff/brunt.toml primary
+	signoff sim signoff/brunt.toml tia_bw
 
 tlp:
 	@echo "make tlp is not built yet; it is listed in signoff/pending" >&2; exit 1

@@ -61,6 +61,15 @@ and 1.86 V at slow_hot, the secondary drop is at most 1.01 V (slow), no secondar
 the NOR input on TM stays below 0.18 V in every mode, and no junction or hv oxide sees more than 4.10 V (make
 unpowered). The clamp cell carries half the strike current 1.9 ns after the zap edge starts.
 
+The stretch rows gate nothing. At 4 kV and typical, one run each with `signoff sim ... --corner typical --at kv=4`,
+the gate reaches 3.28 V in PS and 3.26 V in ND against the 3.3 V stretch limit, but the pad reaches 5.6 V, so a
+primary junction and its hv oxide see more than the 5 V we allow. The other corners and modes at 4 kV have not been
+run.
+
+![PS strike at 2 kV, typical](doc/img/hbm_ps_typical_2kv.png)
+
+The plot above was written by `make hbm MODE=PS CORNER=typical KV=2` and copied into doc/img.
+
 ## The kit's hv junction model against the capacitance row
 
 The hv model cards place PSP's bulk resistance in series with every drain junction (rjundo = 5000 l/w, and
@@ -84,7 +93,7 @@ make test
 
 `make test` builds the netlists from the xschem schematics, runs the tests of the waveform measurements, runs
 `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs the same through
-`.ci/run`, which also runs `make unpowered`.
+`.ci/run`, which also runs `make unpowered` and `make blocks`.
 
 | Command | What it does |
 |---|---|
@@ -92,6 +101,7 @@ make test
 | `make noise` | the noise bench at typical |
 | `make testmode` | the test-mode leakage bench at fast, 1.32 V and 85 C |
 | `make unpowered` | the HBM and hold benches at every corner |
+| `make blocks` | the primary forward-drop bench at every corner and the receiver bandwidth bench |
 | `make netlists` | the leaf-cell netlists from cells/*.sch |
 | `make tlp` | not built yet |
 
