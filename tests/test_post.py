@@ -70,14 +70,10 @@ def test_ramp_peak_and_settle(tmp_path):
     assert figures["tia_settle_us"] == pytest.approx(0.805, rel=0.02)
 
 
-def test_ramp_on_a_short_record_fails():
-    folder = os.path.join(CASES)
+def test_ramp_on_a_short_record_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "ramp_short.txt"), tmp_path / "ramp.txt")
     with pytest.raises(WaveformError):
-        shutil.copy(os.path.join(folder, "ramp_short.txt"), os.path.join(folder, "ramp.txt"))
-        try:
-            post.ramp(folder, 10e-6)
-        finally:
-            os.remove(os.path.join(folder, "ramp.txt"))
+        post.ramp(tmp_path, 10e-6)
 
 
 def test_hold_counts_the_time_above_100_ma(tmp_path):
