@@ -40,7 +40,8 @@ meas ac fc when loop_mag=1 fall=last
 meas ac ph_c find loop_ph at=fc
 let pm = 180 + ph_c
 
-* A loop that is positive at low frequency has no margin to report.
+* Here loop is the return ratio, positive for negative feedback. A negative low-frequency value means
+* positive feedback, which has no margin to report.
 let re0 = real(loop[0])
 if re0 < 0
   let pm = 0
