@@ -2,18 +2,19 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xh.pad) v(xh.rxin) v(xh.vdd) v(xh.vss) v(xh.xdut.gate) v(xh.tm) v(xh.xdut.xdrv.tmi) i(v.xzap.vmeas) @r.xh.xdut.rbard[i] @r.xh.xdut.rsecp[i] @r.xh.xdut.rsecn[i]
+save v(xh.pad) v(xh.xdut.padp) v(xh.rxin) v(xh.vdd) v(xh.vss) v(xh.xdut.gate) v(xh.tm) v(xh.xdut.tmi) i(v.xzap.vmeas) @r.xh.xdut.rbard[i] @r.xh.xdut.rsecp[i] @r.xh.xdut.rsecn[i]
 tran 200p 400n
-let PAD = v(xh.pad)
+let BOND = v(xh.pad)
+let PAD = v(xh.xdut.padp)
 let RXIN = v(xh.rxin)
 let VDD = v(xh.vdd)
 let VSS = v(xh.vss)
 let GATE = v(xh.xdut.gate)
 let TM = v(xh.tm)
-let TMI = v(xh.xdut.xdrv.tmi)
+let TMI = v(xh.xdut.tmi)
 let ISTRIKE = i(v.xzap.vmeas)
 let ICLAMP = @r.xh.xdut.rbard[i]
 let ISECP = @r.xh.xdut.rsecp[i]
 let ISECN = @r.xh.xdut.rsecn[i]
-wrdata hbm.txt PAD RXIN VDD VSS GATE TM TMI ISTRIKE ICLAMP ISECP ISECN
+wrdata hbm.txt BOND PAD RXIN VDD VSS GATE TM TMI ISTRIKE ICLAMP ISECP ISECN
 .endc

@@ -14,11 +14,10 @@ ct OUT GND 10p
 .ends hbm_tester
 
 * STRIKE ON THE MACRO
-* The mode deck sets polarity and terminates PIN_VDD and PIN_VSS. The pad path keeps the part of the
-* 0.15 ohm wiring budget that lies outside the clamp.
+* The mode deck sets polarity and terminates PIN_VDD and PIN_VSS. The macro's PAD is the bond pad, and its
+* pad-path metal is inside the top cell.
 .subckt hbm_dut PIN_PAD PIN_VDD PIN_VSS PIN_TM
-xbpad PIN_PAD PADW bond
-rpath PADW PAD 0.10
+xbpad PIN_PAD PAD bond
 xbvdd PIN_VDD VDD bond
 xbvss PIN_VSS VSS bond
 xbtm PIN_TM TM bond

@@ -41,7 +41,7 @@ def plot(waves, figures, title, path):
 
     time = waves["time"] * 1e9
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5.5))
-    upper.plot(time, waves["PAD"] - waves["VSS"], label="pad to VSS")
+    upper.plot(time, waves["BOND"] - waves["VSS"], label="bond pad to VSS")
     upper.plot(time, waves["VDD"] - waves["VSS"], label="rail (VDD to VSS)")
     upper.plot(time, waves["RXIN"] - waves["VSS"], label="receiver gate to VSS")
     upper.set_ylabel("V")
@@ -96,7 +96,7 @@ def main(argv):
         print(f"{name} = {value:.4g}")
     os.makedirs("build/hbm", exist_ok=True)
     path = f"build/hbm/hbm_{mode}_{corner}_{kv:g}kv.png"
-    plot(waves, figures, f"{mode.upper()} {kv:g} kV HBM at {corner}, schematic", path)
+    plot(waves, figures, f"{mode.upper()} {kv:g} kV HBM at {corner}, drawn cells extracted", path)
     print(f"plot: {path}")
     return 0
 

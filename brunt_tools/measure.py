@@ -2,13 +2,18 @@ import numpy as np
 
 from .wrdata import WaveformError
 
-# Strike polarity and grounded pin of each HBM mode.
+# Strike polarity, struck pin and grounded pin of each HBM mode. The pad's figure is read at the bond pad,
+# ahead of the pad-path metal; TM has no pad-path metal, so its die node is its bond pad.
 HBM_MODES = {
-    "ps": {"sign": 1.0, "ground": "VSS"},
-    "ns": {"sign": -1.0, "ground": "VSS"},
-    "pd": {"sign": 1.0, "ground": "VDD"},
-    "nd": {"sign": -1.0, "ground": "VDD"},
+    "ps": {"sign": 1.0, "pin": "BOND", "ground": "VSS"},
+    "ns": {"sign": -1.0, "pin": "BOND", "ground": "VSS"},
+    "pd": {"sign": 1.0, "pin": "BOND", "ground": "VDD"},
+    "nd": {"sign": -1.0, "pin": "BOND", "ground": "VDD"},
+    "tm_ps": {"sign": 1.0, "pin": "TM", "ground": "VSS"},
+    "tm_nd": {"sign": -1.0, "pin": "TM", "ground": "VDD"},
 }
+
+HBM_WAVES = ["time", "BOND", "PAD", "RXIN", "VDD", "VSS", "GATE", "TM", "TMI", "ISTRIKE", "ICLAMP", "ISECP", "ISECN"]
 
 
 def _check(time, *waves):
@@ -86,6 +91,21 @@ def settle_time(time, wave, t_from, band, final_window=0.05):
     return float(max(time[last + 1] - t_from, 0.0))
 
 
+def relaxation(time, wave, start, stop):
+    """Period, mean, low and high of a periodic wave from start to stop, from its upward crossings of its mean."""
+    _check(time, wave)
+    inside = (np.asarray(time) >= start) & (np.asarray(time) <= stop)
+    time, wave = np.asarray(time)[inside], np.asarray(wave)[inside]
+    if len(time) < 2:
+        raise WaveformError("the record holds no window from start to stop")
+    mean = float(np.trapezoid(wave, time) / (time[-1] - time[0]))
+    rising = np.nonzero((wave[:-1] < mean) & (wave[1:] >= mean))[0]
+    if len(rising) < 3:
+        raise WaveformError("fewer than two periods in the window")
+    return {"period": float(np.mean(np.diff(time[rising]))), "mean": mean,
+            "low": float(np.min(wave)), "high": float(np.max(wave))}
+
+
 def tail_mean(time, wave, share=0.1):
     """Mean of a waveform over the last share of its record."""
     _check(time, wave)
@@ -96,25 +116,32 @@ def tail_mean(time, wave, share=0.1):
 def hbm_figures(waves, mode, secondary_instances):
     """Figures of one HBM strike, each a magnitude in the sense of its row.
 
-    waves holds time, PAD, RXIN, VDD, VSS, GATE, TM, TMI (die nodes), ISTRIKE (into the pad),
-    ICLAMP (clamp drain current) and ISEC (secondary rail strap current, P then N).
+    waves holds time, BOND (the pad's bond pad), PAD, RXIN, VDD, VSS, GATE, TM, TMI (die nodes), ISTRIKE (into
+    the struck pin), ICLAMP (clamp drain current) and ISEC (secondary rail strap current, P then N).
     """
     if mode not in HBM_MODES:
         raise WaveformError(f"unknown HBM mode {mode}")
     if secondary_instances < 1:
         raise WaveformError("the secondary has no diode instances")
+    missing = [name for name in HBM_WAVES if name not in waves]
+    if missing:
+        raise WaveformError(f"no waveform {', '.join(missing)}")
     sign = HBM_MODES[mode]["sign"]
+    pin = waves[HBM_MODES[mode]["pin"]]
     ground = waves[HBM_MODES[mode]["ground"]]
     time = waves["time"]
     pad, rxin, vdd, vss = waves["PAD"], waves["RXIN"], waves["VDD"], waves["VSS"]
-    _check(time, pad, rxin, vdd, vss, ground)
+    tm, tmi = waves["TM"], waves["TMI"]
+    _check(time, pin, pad, rxin, vdd, vss, tm, tmi)
 
     figures = {}
     figures["gate_oxide_v"] = float(np.max(np.maximum(np.abs(rxin - vss), np.abs(vdd - rxin))))
-    figures["pad_peak_v"] = float(max(np.max(sign * (pad - ground)), 0.0))
+    peak = "pad_peak_v" if HBM_MODES[mode]["pin"] == "BOND" else "pin_peak_v"
+    figures[peak] = float(max(np.max(sign * (pin - ground)), 0.0))
     figures["rail_peak_v"] = float(np.max(vdd - vss))
-    figures["tm_pin_peak_v"] = float(np.max(np.abs(waves["TM"] - vss)))
-    figures["tmi_peak_v"] = float(np.max(np.abs(waves["TMI"] - vss)))
+    figures["tm_pin_peak_v"] = float(np.max(np.abs(tm - vss)))
+    figures["tmi_peak_v"] = float(np.max(np.abs(tmi - vss)))
+    figures["tmi_gate_v"] = float(np.max(np.maximum(np.abs(tmi - vss), np.abs(vdd - tmi))))
 
     # SECONDARY DROP AND SHARE
     if sign > 0:
@@ -126,10 +153,10 @@ def hbm_figures(waves, mode, secondary_instances):
     figures["sec_inst_ma"] = 1e3 * float(np.max(np.abs(strap))) / secondary_instances
 
     # JUNCTIONS AND HV OXIDES
-    pairs = [pad - vdd, pad - vss, vdd - vss]
+    pairs = [pad - vdd, pad - vss, vdd - vss, tm - vdd, tm - vss]
     figures["junction_max_v"] = float(max(np.max(np.abs(pair)) for pair in pairs))
     gate = waves["GATE"]
-    pairs += [gate - vss, vdd - gate]
+    pairs += [gate - vss, vdd - gate, tmi - vss, vdd - tmi]
     figures["oxide_max_v"] = float(max(np.max(np.abs(pair)) for pair in pairs))
 
     # CLAMP TURN-ON
@@ -137,7 +164,7 @@ def hbm_figures(waves, mode, secondary_instances):
     clamp = np.abs(waves["ICLAMP"])
     figures["strike_peak_a"] = float(np.max(strike))
     figures["clamp_peak_a"] = float(np.max(clamp))
-    if mode in ("ps", "nd"):
+    if mode in ("ps", "nd", "tm_ps", "tm_nd"):
         start = crossing_time(time, strike, 0.1 * figures["strike_peak_a"])
         if start is None:
             raise WaveformError("the strike current never rises")

@@ -5,7 +5,7 @@ import sys
 from . import measure
 from .wrdata import WaveformError, read_wrdata
 
-HBM_COLUMNS = ["PAD", "RXIN", "VDD", "VSS", "GATE", "TM", "TMI", "ISTRIKE", "ICLAMP", "ISECP", "ISECN"]
+HBM_COLUMNS = measure.HBM_WAVES[1:]
 
 
 def secondary_instances(netlist):
@@ -31,6 +31,23 @@ def hbm(folder, mode):
 def hold(folder):
     waves = read_wrdata(os.path.join(folder, "hold.txt"), ["ICLAMP"])
     return {"on_time_us": 1e6 * measure.longest_interval(waves["time"], waves["ICLAMP"], 0.1)}
+
+
+def overdrive(folder, start, stop):
+    """The overvoltage from start to stop, and the clamp current once the supply is back."""
+    waves = read_wrdata(os.path.join(folder, "overdrive.txt"), ["ICLAMP", "RAIL"])
+    time = waves["time"]
+    current = measure.relaxation(time, waves["ICLAMP"], start, stop)
+    rail = measure.relaxation(time, waves["RAIL"], start, stop)
+    return {
+        "first_hold_us": 1e6 * measure.longest_interval(time, waves["ICLAMP"], 0.1),
+        "period_ns": 1e9 * current["period"],
+        "clamp_mean_ma": 1e3 * current["mean"],
+        "clamp_low_ma": 1e3 * current["low"],
+        "rail_low_v": rail["low"],
+        "rail_high_v": rail["high"],
+        "after_ua": 1e6 * abs(measure.tail_mean(time, waves["ICLAMP"], share=0.05)),
+    }
 
 
 def ramp(folder, ramp_end):
@@ -77,6 +94,8 @@ def main(argv):
             figures = hbm(folder, args[0])
         elif bench == "ramp":
             figures = ramp(folder, float(args[0]))
+        elif bench == "overdrive":
+            figures = overdrive(folder, float(args[0]), float(args[1]))
         elif bench == "step":
             figures = step(folder, float(args[0]))
         elif bench in ("hold", "testmode", "quiescent"):

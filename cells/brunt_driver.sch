@@ -5,43 +5,10 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=TRIG}
-C {devices/iopin.sym} -300 -180 0 0 {name=p2 lab=TM}
+C {devices/iopin.sym} -300 -180 0 0 {name=p2 lab=TMI}
 C {devices/iopin.sym} -300 -160 0 0 {name=p3 lab=GATE}
 C {devices/iopin.sym} -300 -140 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -300 -120 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RTM
-w=0.5u
-l=338u
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {devices/lab_pin.sym} 0 -30 2 0 {name=l1 lab=TM}
-C {devices/lab_pin.sym} 0 30 2 0 {name=l2 lab=VSS}
-T {TM pull-down, 1 Mohm} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=RTI
-w=0.5u
-l=676u
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {devices/lab_pin.sym} 0 170 2 0 {name=l3 lab=TM}
-C {devices/lab_pin.sym} 0 230 2 0 {name=l4 lab=TMI}
-T {TM filter, 2 Mohm} 40 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CTI
-model=cap_cmim
-w=36.5u
-l=36.5u
-m=1
-spiceprefix=X}
-C {devices/lab_pin.sym} 0 370 2 0 {name=l5 lab=TMI}
-C {devices/lab_pin.sym} 0 430 2 0 {name=l6 lab=VSS}
-T {holds TMI at a strike, 2 pF} 40 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=MN1T
 l=0.45u
 w=2u

@@ -83,9 +83,10 @@ def strike(mode, pad_peak=4.0, rail=1.8, gate_extra=0.9):
     else:
         vdd, vss, rxin = zero, -rail * shape, -(rail + gate_extra) * shape
     current = 1.33 * shape
+    # the pad-path metal drops 0.1 V between the bond pad and the macro's pad
     return {
-        "time": time, "PAD": pad, "VDD": vdd, "VSS": vss, "RXIN": rxin, "GATE": vdd - vss,
-        "TM": zero, "TMI": zero, "ISTRIKE": sign * current,
+        "time": time, "BOND": pad, "PAD": pad - sign * 0.1 * shape, "VDD": vdd, "VSS": vss, "RXIN": rxin,
+        "GATE": vdd - vss, "TM": zero, "TMI": zero, "ISTRIKE": sign * current,
         "ICLAMP": np.where(time > 2e-9, current, 0.0),
         "ISECP": 0.03 * shape, "ISECN": -0.02 * shape,
     }
@@ -140,8 +141,81 @@ def test_unknown_mode_fails():
         measure.hbm_figures(strike("ps"), "ptp", 20)
 
 
+def test_pad_peak_is_read_at_the_bond_pad():
+    waves = strike("ps")
+    waves["PAD"] = 0.5 * waves["PAD"]
+    assert measure.hbm_figures(waves, "ps", 20)["pad_peak_v"] == pytest.approx(4.0, rel=1e-3)
+
+
+def tm_strike(mode, pin_peak=4.6, tmi_extra=0.4, rail=1.8):
+    """Strike on TM: the pad floats, TMI rides a diode drop beyond the clamped rail."""
+    waves = strike("ps" if mode == "tm_ps" else "nd", pad_peak=0.0, rail=rail)
+    shape = np.abs(waves["ISTRIKE"]) / 1.33
+    sign = measure.HBM_MODES[mode]["sign"]
+    ground = waves[measure.HBM_MODES[mode]["ground"]]
+    waves["TM"] = ground + sign * pin_peak * shape
+    if sign > 0:
+        waves["TMI"] = (rail + tmi_extra) * shape
+    else:
+        waves["TMI"] = waves["VSS"] - tmi_extra * shape
+    return waves
+
+
+@pytest.mark.parametrize("mode", ["tm_ps", "tm_nd"])
+def test_tm_strike_figures(mode):
+    figures = measure.hbm_figures(tm_strike(mode), mode, 20)
+    assert figures["pin_peak_v"] == pytest.approx(4.6, rel=1e-3)
+    assert "pad_peak_v" not in figures
+    assert figures["tmi_gate_v"] == pytest.approx(2.2, rel=1e-3)
+    assert figures["junction_max_v"] == pytest.approx(4.6, rel=1e-3)
+
+
+def test_tm_strike_of_the_wrong_polarity_gives_no_pin_peak():
+    assert measure.hbm_figures(tm_strike("tm_ps"), "tm_nd", 20)["pin_peak_v"] == 0.0
+
+
+@pytest.mark.parametrize("low_side, high_side", [(2.6, 0.3), (0.3, 2.6)])
+def test_tmi_gate_takes_the_larger_side(low_side, high_side):
+    waves = tm_strike("tm_ps")
+    shape = np.abs(waves["ISTRIKE"]) / 1.33
+    waves["VDD"] = (low_side + high_side) * shape
+    waves["TMI"] = low_side * shape
+    assert measure.hbm_figures(waves, "tm_ps", 20)["tmi_gate_v"] == pytest.approx(2.6, rel=1e-3)
+
+
+def test_missing_bond_pad_fails():
+    waves = strike("ps")
+    del waves["BOND"]
+    with pytest.raises(WaveformError):
+        measure.hbm_figures(waves, "ps", 20)
+
+
 def test_mismatched_lengths_fail():
     waves = strike("ps")
     waves["PAD"] = waves["PAD"][:-1]
     with pytest.raises(WaveformError):
         measure.hbm_figures(waves, "ps", 20)
+
+
+# RELAXATION
+def test_relaxation_of_a_known_square_wave():
+    time = np.linspace(0, 12e-6, 120001)
+    wave = np.where((time % 100e-9) < 80e-9, 0.15, 0.05)
+    wave[time > 10e-6] = 0.0
+    figures = measure.relaxation(time, wave, 2e-6, 10e-6)
+    assert figures["period"] == pytest.approx(100e-9, rel=0.01)
+    assert figures["mean"] == pytest.approx(0.13, rel=0.01)
+    assert figures["low"] == pytest.approx(0.05)
+    assert figures["high"] == pytest.approx(0.15)
+
+
+def test_relaxation_of_a_steady_wave_fails():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(WaveformError):
+        measure.relaxation(time, np.full_like(time, 0.12), 2e-6, 10e-6)
+
+
+def test_relaxation_after_the_record_fails():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(WaveformError):
+        measure.relaxation(time, np.sin(time * 1e8), 20e-6, 30e-6)
