@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := brunt_primary brunt_secondary brunt_timer brunt_driver brunt_clamp rx_tia
+CELLS := brunt_primary brunt_secondary brunt_timer brunt_driver brunt_tmin brunt_clamp rx_tia
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -10,9 +10,13 @@ MODE ?= PS
 CORNER ?= typical
 KV ?= 2
 
-.PHONY: all netlists test pytest signoff unpowered blocks hbm noise testmode tlp clean
+LAYOUTS := brunt_primary brunt_tmin brunt_clamp brunt_timer brunt_driver
+GDS := $(LAYOUTS:%=build/gds/%.gds)
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-all: netlists
+.PHONY: all netlists layout images test pytest signoff blocks crossings hbm noise overdrive testmode tlp clean
+
+all: netlists layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -22,13 +26,30 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@grep -q '^.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
+# LAYOUTS
+# Each script draws one cell from the kit's PCells and prints the drawn metal resistance of its discharge path.
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py $(wildcard layout/common.py)
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
+	@test -s $@ || { echo "layout script $< wrote no $@"; exit 1; }
+
+# LAYOUT VIEWS
+# The committed doc/img/CELL_layout.png pictures come from here.
+images: layout
+	@for cell in $(LAYOUTS); do \
+	  klayout -zz -rd gds=build/gds/$$cell.gds -rd png=doc/img/$${cell}_layout.png \
+	    -rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp -rd width=600 -rd height=450 -r layout/png.py || exit 1; \
+	done
+
 # CHECKS
-test: netlists pytest signoff
+test: netlists layout pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
@@ -44,30 +65,22 @@ hbm:
 noise: netlists
 	signoff sim signoff/brunt.toml noise --corner typical
 
+overdrive: netlists layout
+	signoff sim signoff/brunt.toml overdrive --corner typical,slow_hot,fast
+
 testmode: netlists
 	signoff sim signoff/brunt.toml testmode --corner fast --at vdd=1.32 --at temp=85
-
-# UNPOWERED BENCHES AT EVERY CORNER
-# The locked HBM and hold rows give no reason for a bench without a supply, so signoff run leaves them open.
-# Until the lock carries that reason, this prints their figures corner by corner, and judges nothing.
-UNPOWERED := hbm_ps hbm_ns hbm_pd hbm_nd hold
-CORNERS := typical slow fast slow_hot fast_cold
-
-unpowered: netlists
-	@mkdir -p build/unpowered
-	@for bench in $(UNPOWERED); do \
-	  ( for corner in $(CORNERS); do \
-	      at=$$(case $$bench in hbm_*) echo "--at kv=2";; esac); \
-	      signoff sim signoff/brunt.toml $$bench --corner $$corner $$at || exit 1; \
-	    done ) > build/unpowered/$$bench.log 2>&1 & \
-	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
-	cat $(UNPOWERED:%=build/unpowered/%.log); exit $$status
 
 # BLOCK BENCHES
 # The primary forward drop and the receiver's own bandwidth are judged by no row, so signoff run skips them.
 blocks: netlists
 	signoff sim signoff/brunt.toml primary
 	signoff sim signoff/brunt.toml tia_bw
+
+# CROSSINGS
+# The crossing corners of the specification's ranges, once and outside CI; figures are kept in the design notes.
+crossings: netlists layout
+	crossings/run.sh | tee build/crossings.log
 
 tlp:
 	@echo "make tlp is not built yet; it is listed in signoff/pending" >&2; exit 1

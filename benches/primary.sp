@@ -1,7 +1,7 @@
 BRUNT primary and secondary forward drops at the 2 kV HBM peak current
 
 .param idis=1.33
-.param ndp=250 ndn=230
+.param ndp=54 ndn=49
 .param vrail=1.9 vpadpk=4.5
 .option method=gear reltol=1e-4
 
@@ -11,10 +11,10 @@ vrl rail 0 {vrail}
 
 * ONE UNIT AT ITS SHARE
 * Unit sizes must match brunt_primary.
-xdpu pdpu vdd vdd vdd sg13_hv_pmos w=10u l=0.4u ng=1
+xdpu pdpu vdd vdd vdd sg13_hv_pmos w=40u l=0.4u ng=2
 idpu 0 fdpu {idis/ndp}
 vdpu fdpu pdpu 0
-xdnu pdnu 0 0 0 sg13_hv_nmos w=10u l=0.45u ng=1
+xdnu pdnu 0 0 0 sg13_hv_nmos w=40u l=0.45u ng=2
 idnu fdnu 0 {idis/ndn}
 vdnu pdnu fdnu 0
 
@@ -47,9 +47,9 @@ let sec_dsp_v = abs(v(rxp) - v(rail))
 let sec_dsn_v = abs(v(rxn))
 let sec_dsp_ma = abs(i(vsp))*1e3
 let sec_dsn_ma = abs(i(vsn))*1e3
-* 24 equal instances a side in brunt_secondary, with no wiring between them
-let sec_dsp_unit_ma = sec_dsp_ma/24
-let sec_dsn_unit_ma = sec_dsn_ma/24
+* 20 equal instances a side in brunt_secondary, with no wiring between them
+let sec_dsp_unit_ma = sec_dsp_ma/20
+let sec_dsn_unit_ma = sec_dsn_ma/20
 let sec_rs_ohm = abs(v(sp) - v(rxp))/abs(i(vsp))
 let sec_drop_v = sec_dsp_v
 if sec_dsn_v > sec_dsp_v

@@ -1,24 +1,43 @@
 * BRUNT input-protection macro
+* The drawn cells' path resistances, written by their layout scripts (make layout).
+.include $ROOT/build/gds/brunt_primary_metal.sp
+.include $ROOT/build/gds/brunt_tmin_metal.sp
+.include $ROOT/build/gds/brunt_clamp_metal.sp
+
+* ASSEMBLY STRAPS
+* The straps between the drawn cells are not drawn. Estimated as TopMetal2 40 um wide: 50 um from the clamp's
+* VDD taps to a primary header and 200 um round the array to the other.
+.param rstrap_vdd=0.014 rstrap_vss=0.055
+
 .subckt brunt PAD RXIN VDD VSS TM
-xprim PAD VDD VSS brunt_primary
+* PAD PATH
+* PAD is the bond pad. Extraction keeps capacitance only, so the drawn pad bus and rail headers of the
+* primaries enter here, the longer of the two pad branches for both.
+rpad PAD PADP {max(rpad_dp, rpad_dn)}
+xprim PADP PVDD PVSS brunt_primary
+rprimd PVDD VDD {rrail_dp + rstrap_vdd}
+rprims PVSS VSS {rrail_dn + rstrap_vss}
+
+* SECONDARY
+* Rs taps the pad bus at the bond pad, where the strike's voltage is highest.
 xsec PAD RXIN SVDD SVSS brunt_secondary
+rsecp SVDD VDD 0.2
+rsecn SVSS VSS 0.2
+
+* TEST-MODE PIN
+rtmpad TM TMP {max(rtm_dp, rtm_dn)}
+xtm TMP TMI TVDD TVSS brunt_tmin
+rtmd TVDD VDD {rtmrail_dp + rstrap_vdd}
+rtms TVSS VSS {rtmrail_dn + rstrap_vss}
+
+* CLAMP AND TRIGGER
 xtimer VDD VSS TRIG brunt_timer
-xdrv TRIG TM GATE VDD VSS brunt_driver
+xdrv TRIG TMI GATE VDD VSS brunt_driver
 xclamp CD CS GATE brunt_clamp
 
 * CLAMP METAL INSIDE THE RECEIVER TAPS
 * The receiver and the macro tap the rails at the clamp's bars, so the finger, via and bar resistance
 * of the discharge path sits between the taps and the channel and adds to the gate voltage.
-* Estimated as one third of the path budget until the layout prints its drawn figure.
-rbard VDD CD 25m
-rbars CS VSS 25m
-
-* SECONDARY RAIL STRAPS
-rsecp SVDD VDD 0.2
-rsecn SVSS VSS 0.2
-
-* ESTIMATED WIRE LOADS
-cwpad PAD VSS 30f
-cwgate GATE VSS 50f
-cwtrig TRIG VSS 5f
+rbard VDD CD {rdrawn_d}
+rbars CS VSS {rdrawn_s}
 .ends brunt

@@ -15,8 +15,8 @@ m=1
 }
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=PAD}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=RXIN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=DSP[23:0]
-l=0.5u
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=DSP[19:0]
+l=2u
 w=0.5u
 ng=1
 m=1
@@ -27,8 +27,8 @@ C {devices/lab_pin.sym} 220 30 2 0 {name=l3 lab=RXIN}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l4 lab=VDD}
 C {devices/lab_pin.sym} 220 -30 2 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 220 0 2 0 {name=l6 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=DSN[23:0]
-l=0.5u
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=DSN[19:0]
+l=0.13u
 w=0.5u
 ng=1
 m=1
@@ -46,6 +46,7 @@ C {devices/iopin.sym} -200 -40 0 0 {name=p4 lab=VSS}
 T {60 ohm at typical} 20 -10 0 0 0.2 0.2 {}
 T {Body on VSS, not sub!, because a sub! inside a subcircuit is a floating local node
 and leaves the operating point singular.} 20 40 0 0 0.2 0.2 {}
-T {24 instances keep each under IMAX (1.66 mA) at the 30 mA fast-corner peak.
-Wider units buy only 15 mV a doubling and double the load on PAD.} 260 -20 0 0 0.2 0.2 {}
-T {24 instances under IMAX (1.54 mA)} 260 190 0 0 0.2 0.2 {}
+T {20 instances keep each under IMAX (1.66 mA) at the 29 mA peak of PD at slow_hot.
+2 um long, which leaks 7 times less than 0.5 um at 85 C and drops the same.} 260 -20 0 0 0.2 0.2 {}
+T {20 instances, each near its IMAX (1.54 mA) at the 32 mA peak of NS at slow_hot. Minimum length, because the kit's halo
+raises the short device's threshold: it leaks 10 times less than at 0.5 um.} 260 190 0 0 0.2 0.2 {}

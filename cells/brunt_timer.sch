@@ -9,11 +9,11 @@ C {devices/iopin.sym} -300 -180 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -300 -160 0 0 {name=p3 lab=TRIG}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RE
 w=0.5u
-l=338u
+l=41.66u
 model=rhigh
 body=VSS
 spiceprefix=X
-b=0
+b=7
 m=1
 }
 C {devices/lab_pin.sym} 0 -30 2 0 {name=l1 lab=VDD}
@@ -52,23 +52,23 @@ C {devices/lab_pin.sym} 400 230 2 0 {name=l10 lab=VSS}
 T {hold store, 2.5 pF} 440 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 400 400 0 0 {name=RH
 w=0.5u
-l=676u
+l=41.6u
 model=rhigh
 body=VSS
 spiceprefix=X
-b=0
+b=31
 m=1
 }
 C {devices/lab_pin.sym} 400 370 2 0 {name=l11 lab=HOLD}
 C {devices/lab_pin.sym} 400 430 2 0 {name=l12 lab=VSS}
-T {tau_h near 5 us} 440 390 0 0 0.2 0.2 {}
+T {4 Mohm, tau_h near 10 us} 440 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=RT
 w=0.5u
-l=338u
+l=41.66u
 model=rhigh
 body=VSS
 spiceprefix=X
-b=0
+b=7
 m=1
 }
 C {devices/lab_pin.sym} 800 -30 2 0 {name=l13 lab=VDD}
