@@ -6,7 +6,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import (SHEET, STRIKES, cuts, density_lines, finish, label, layer, melting_width, pcell,  # noqa: E402
-                    place, spread, start, strip, um, write_metal)
+                    place, snap, spread, start, strip, um, write_metal)
 
 # SIZES
 # The schematic's MC[UNITS-1:0], each NG fingers of FINGER_W, and CG[CAPS-1:0] of CAP_SIDE square.
@@ -59,10 +59,6 @@ if not out:
 layout, top = start("brunt_clamp")
 drawn = {}
 via_cells = {}
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
 def add(name, x1, y1, x2, y2):

@@ -4,7 +4,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import JMAX, box, finish, label, layer, pcell, place, start, strip  # noqa: E402
+from common import JMAX, box, filled_cuts, finish, label, layer, pcell, place, start, strip, tap  # noqa: E402
 
 # SIZES
 MP1 = {"w": "4u", "l": "0.4u", "ng": "1"}
@@ -32,45 +32,14 @@ HEIGHT = 35.6
 GATE_X1, GATE_X2 = RING_R + 1.6, RING_R + 7.6
 STUB = 0.3
 
-# Cut size, space, space in arrays over 3 by 3, metals and their enclosure (SG13G2 Layout Rules, 5.19 and 5.20).
-VIAS = {
-    "Via1": (0.19, 0.22, 0.29, "Metal1", "Metal2", 0.05),
-    "Via2": (0.19, 0.22, 0.29, "Metal2", "Metal3", 0.05),
-}
 
 layout, top = start("brunt_driver")
 
 
-def kit(name, params):
-    """A kit PCell, refused when it comes out empty: the kit's PCells report a failure and go on."""
-    child = pcell(layout, name, params)
-    if child.bbox().empty():
-        raise RuntimeError(f"the kit's {name} PCell drew nothing for {params}")
-    return child
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
 def vias(cut, x1, y1, x2, y2):
-    """An array of one cut level filling a box, with both metals drawn over the box plus their enclosure."""
-    size, space, wide, lower, upper, enclose = VIAS[cut]
-    count = [max(1, int((span - 2 * enclose + space) / (size + space) + 1e-9)) for span in (x2 - x1, y2 - y1)]
-    if min(count) > 3:
-        count = [max(1, int((span - 2 * enclose + wide) / (size + wide) + 1e-9)) for span in (x2 - x1, y2 - y1)]
-        space = wide
-    nx, ny = count
-    x0 = snap((x1 + x2) / 2 - (nx * size + (nx - 1) * space) / 2)
-    y0 = snap((y1 + y2) / 2 - (ny * size + (ny - 1) * space) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            cx, cy = x0 + i * (size + space), y0 + j * (size + space)
-            box(layout, top, cut, cx, cy, cx + size, cy + size)
-    xa, ya, xb, yb = x0 - enclose, y0 - enclose, x0 + nx * size + (nx - 1) * space + enclose, y0 + ny * size + (ny - 1) * space + enclose
-    for metal in (lower, upper):
-        box(layout, top, metal, min(x1, xa), min(y1, ya), max(x2, xb), max(y2, yb))
-    return nx * ny
+    return filled_cuts(layout, top, cut, x1, y1, x2, y2)
 
 
 def count_cuts(name, area):
@@ -106,7 +75,7 @@ def mos(kind, params, x, y, flip=False):
 
     (x, y) is the lower left corner of the active. Returns the gate bar, the strips and the active box.
     """
-    child = kit(kind, params)
+    child = pcell(layout, kind, params)
     if flip:
         y += float(params["w"][:-1]) / int(params["ng"])
     top.insert(pya.DCellInstArray(child.cell_index(), pya.DCplxTrans(1, 0, flip, x, y)))
@@ -153,23 +122,12 @@ def to_rail(strips, active, y_rail, flip):
     box(layout, top, "Metal1", strips[0].left, min(near, y_rail), strips[-1].right, max(near, y_rail))
 
 
-def tap(kind, x1, y1, x2, y2):
-    """A tie of the kit, 1 um wide (NBL.a), laid along the longer side of the box."""
-    horizontal = (x2 - x1) > (y2 - y1)
-    length = snap(max(x2 - x1, y2 - y1))
-    child = kit(kind, {"w": "1u", "l": f"{length}u"})
-    if horizontal:
-        place(top, child, x1 + length, y1, rotation=1)
-    else:
-        place(top, child, x1, y1)
-
-
 def ring(kind, x1, y1, x2, y2):
     """Four ties round a box, whose Metal1 overlaps at the corners so that no notch is left."""
-    tap(kind, x1, y1, x1 + 1, y2)
-    tap(kind, x2 - 1, y1, x2, y2)
-    tap(kind, x1 + 1, y1, x2 - 1, y1 + 1)
-    tap(kind, x1 + 1, y2 - 1, x2 - 1, y2)
+    tap(layout, top, kind, x1, y1, x1 + 1, y2)
+    tap(layout, top, kind, x2 - 1, y1, x2, y2)
+    tap(layout, top, kind, x1 + 1, y1, x2 - 1, y1 + 1)
+    tap(layout, top, kind, x1 + 1, y2 - 1, x2 - 1, y2)
     for a, b, c, d in ((x1, y1, x2, y1 + 1), (x1, y2 - 1, x2, y2), (x1, y1, x1 + 1, y2), (x2 - 1, y1, x2, y2)):
         box(layout, top, "Metal1", a + 0.08, b + 0.08, c - 0.08, d - 0.08)
 
@@ -177,7 +135,7 @@ def ring(kind, x1, y1, x2, y2):
 # SUBSTRATE RING
 # On VSS round the cell, with a wall that gives INV3 a compartment of its own.
 ring("ptap1", 0, 0, RING_R + 1, HEIGHT)
-tap("ptap1", WALL, 1, WALL + 1, HEIGHT - 1)
+tap(layout, top, "ptap1", WALL, 1, WALL + 1, HEIGHT - 1)
 box(layout, top, "Metal1", WALL + 0.08, 0.08, WALL + 0.92, HEIGHT - 0.08)
 
 # TRACKS
@@ -228,7 +186,7 @@ for each in strips[1::2]:
 gate_to(bar, 12.75, "NOR")
 
 # N-WELL OF THE NOR AND INV2
-tap("ntap1", 2.0, Y_TIE, 12.6, Y_TIE + 1.0)
+tap(layout, top, "ntap1", 2.0, Y_TIE, 12.6, Y_TIE + 1.0)
 box(layout, top, "NWell", 1.76, Y_P - 1.1, 12.84, Y_TIE + 1.24)
 
 # INV3

@@ -4,7 +4,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import JMAX, box, cuts, finish, label, layer, pcell, place, start  # noqa: E402
+from common import JMAX, box, cuts, filled_cuts, finish, label, layer, pcell, place, start, tap  # noqa: E402
 
 # SIZES
 # The bent rhigh bodies are the schematic's, with its b and its l (one stripe of the PCell).
@@ -23,54 +23,16 @@ ROW_Y = 11.5
 STUB = 0.3
 WIDTH, HEIGHT = 107.0, 59.0
 
-# Cut size, space, space in arrays over 3 by 3, metals and their enclosure (SG13G2 Layout Rules, 5.19 to 5.21).
-VIAS = {
-    "Via1": (0.19, 0.22, 0.29, "Metal1", "Metal2", 0.05),
-    "Via2": (0.19, 0.22, 0.29, "Metal2", "Metal3", 0.05),
-    "Via3": (0.19, 0.22, 0.29, "Metal3", "Metal4", 0.05),
-    "Via4": (0.19, 0.22, 0.29, "Metal4", "Metal5", 0.05),
-    "TopVia1": (0.42, 0.42, 0.42, "Metal5", "TopMetal1", 0.42),
-}
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUT_OF = dict(zip(STACK[1:], ["Via1", "Via2", "Via3", "Via4", "TopVia1"]))
 
 layout, top = start("brunt_timer")
 
 
-def kit(name, params):
-    """A kit PCell, refused when it comes out empty: the kit's PCells report a failure and go on."""
-    child = pcell(layout, name, params)
-    if child.bbox().empty():
-        raise RuntimeError(f"the kit's {name} PCell drew nothing for {params}")
-    return child
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
 def vias(cut, x1, y1, x2, y2):
-    """An array of one cut level filling a box, with both metals drawn over the box plus their enclosure."""
-    size, space, wide, lower, upper, enclose = VIAS[cut]
-    inner = 0.10 if cut == "TopVia1" else enclose
-    count = []
-    for span in (x2 - x1, y2 - y1):
-        count.append(max(1, int((span - 2 * inner + space) / (size + space) + 1e-9)))
-    if min(count) > 3:
-        count = [max(1, int((span - 2 * inner + wide) / (size + wide) + 1e-9)) for span in (x2 - x1, y2 - y1)]
-        space = wide
-    nx, ny = count
-    x0 = snap((x1 + x2) / 2 - (nx * size + (nx - 1) * space) / 2)
-    y0 = snap((y1 + y2) / 2 - (ny * size + (ny - 1) * space) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            cx, cy = x0 + i * (size + space), y0 + j * (size + space)
-            box(layout, top, cut, cx, cy, cx + size, cy + size)
-    xa, ya, xb, yb = x0, y0, x0 + nx * size + (nx - 1) * space, y0 + ny * size + (ny - 1) * space
-    if lower:
-        box(layout, top, lower, min(x1, xa - inner), min(y1, ya - inner), max(x2, xb + inner), max(y2, yb + inner))
-    box(layout, top, upper, min(x1, xa - enclose), min(y1, ya - enclose), max(x2, xb + enclose), max(y2, yb + enclose))
-    return nx * ny
+    return filled_cuts(layout, top, cut, x1, y1, x2, y2)
 
 
 def stack(bottom, upper, x1, y1, x2, y2):
@@ -110,7 +72,7 @@ def mos(kind, params, x, y):
 
     Returns the source bar, the gate bar and the drain strips, in um.
     """
-    child = kit(kind, params)
+    child = pcell(layout, kind, params)
     place(top, child, x, y)
     active = max(shapes(child, "Activ", x, y), key=lambda each: each.area())
     gates = [each for each in shapes(child, "GatPoly", x, y) if each.height() > active.height()]
@@ -133,13 +95,13 @@ def mos(kind, params, x, y):
 
 def resistor(params, x, y):
     """A bent rhigh whose two contacts face down. Returns their Metal1 pads."""
-    child = kit("rhigh", params)
+    child = pcell(layout, "rhigh", params)
     place(top, child, x, y)
     return shapes(child, "Metal1", x, y)
 
 
 def cap(size, x, y):
-    child = kit("cmim", {"w": f"{size}u", "l": f"{size}u"})
+    child = pcell(layout, "cmim", {"w": f"{size}u", "l": f"{size}u"})
     place(top, child, x, y)
     return pya.DBox(x, y, x + size, y + size)
 
@@ -161,23 +123,12 @@ def top_plate(mim, side, offset=0.0):
     return pya.DPoint(x1 + pad / 2, y1 + pad / 2)
 
 
-def tap(kind, x1, y1, x2, y2):
-    """A tie of the kit, 1 um wide (NBL.a), laid along the longer side of the box."""
-    horizontal = (x2 - x1) > (y2 - y1)
-    length = snap(max(x2 - x1, y2 - y1))
-    child = kit(kind, {"w": "1u", "l": f"{length}u"})
-    if horizontal:
-        place(top, child, x1 + length, y1, rotation=1)
-    else:
-        place(top, child, x1, y1)
-
-
 # GUARD RING
 # One substrate ring on VSS round the cell; every N+ active lies within 20 um of it (LU.b).
-tap("ptap1", 0, 0, 1, HEIGHT)
-tap("ptap1", WIDTH - 1, 0, WIDTH, HEIGHT)
-tap("ptap1", 1, 0, WIDTH - 1, 1)
-tap("ptap1", 1, HEIGHT - 1, WIDTH - 1, HEIGHT)
+tap(layout, top, "ptap1", 0, 0, 1, HEIGHT)
+tap(layout, top, "ptap1", WIDTH - 1, 0, WIDTH, HEIGHT)
+tap(layout, top, "ptap1", 1, 0, WIDTH - 1, 1)
+tap(layout, top, "ptap1", 1, HEIGHT - 1, WIDTH - 1, HEIGHT)
 for x1, y1, x2, y2 in ((0, 0, WIDTH, 1), (0, HEIGHT - 1, WIDTH, HEIGHT), (0, 0, 1, HEIGHT), (WIDTH - 1, 0, WIDTH, HEIGHT)):
     box(layout, top, "Metal1", x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08)
 
@@ -223,7 +174,7 @@ stub("DET", land.x, land.y)
 # MSET in its own n-well with an n-tie on VDD beside it.
 x, y = X_COL + 3.0, ROW_Y + 1.0
 source, gate, drains, active = mos("pmosHV", MSET, x, y)
-tap("ntap1", x - 2.2, y, x - 1.2, y + 5.0)
+tap(layout, top, "ntap1", x - 2.2, y, x - 1.2, y + 5.0)
 box(layout, top, "NWell", x - 2.44, y - 0.62, active.right + 0.62, active.top + 0.62)
 box(layout, top, "Metal1", x - 2.12, source.bottom, source.right, source.top)
 box(layout, top, "Metal1", x - 2.12, source.bottom, x - 1.28, y + 0.2)

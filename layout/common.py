@@ -53,11 +53,21 @@ def box(layout, cell, name, x1, y1, x2, y2):
 
 
 def pcell(layout, name, params):
-    """One kit PCell variant from SG13_dev, parameters given as strings."""
+    """One kit PCell variant from SG13_dev, parameters given as strings.
+
+    A kit PCell given parameters it cannot draw reports a failure and goes on with an empty cell, so an empty
+    one is refused here.
+    """
     cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
     if cell is None:
         raise RuntimeError(f"the kit has no PCell {name}")
+    if cell.bbox().empty():
+        raise RuntimeError(f"the kit's {name} PCell drew nothing for {params}")
     return cell
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
 
 
 def place(cell, child, x, y, rotation=0):
@@ -68,6 +78,50 @@ def label(layout, cell, metal, text, x, y):
     """Port label on a metal's text layer, at a point that lies on a drawn shape of that metal."""
     number, _ = LAYERS[metal]
     cell.shapes(layout.layer(number, 25)).insert(pya.Text(text, pya.Trans(um(x), um(y))))
+
+
+def tap(layout, cell, kind, x1, y1, x2, y2):
+    """A tie of the kit, 1 um wide (NBL.a), laid along the longer side of the box."""
+    horizontal = (x2 - x1) > (y2 - y1)
+    length = snap(max(x2 - x1, y2 - y1))
+    child = pcell(layout, kind, {"w": "1u", "l": f"{length}u"})
+    if horizontal:
+        place(cell, child, x1 + length, y1, rotation=1)
+    else:
+        place(cell, child, x1, y1)
+
+
+# FILLED CUT BOXES
+# Cut size, space, space in arrays over 3 by 3, the metals below and above, and their enclosure
+# (SG13G2 Layout Rules, 5.19 to 5.21). TopVia1 keeps 0.10 um of Metal5 round it and 0.42 um of TopMetal1.
+FILL_RULES = {
+    "Via1": (0.19, 0.22, 0.29, "Metal1", "Metal2", 0.05),
+    "Via2": (0.19, 0.22, 0.29, "Metal2", "Metal3", 0.05),
+    "Via3": (0.19, 0.22, 0.29, "Metal3", "Metal4", 0.05),
+    "Via4": (0.19, 0.22, 0.29, "Metal4", "Metal5", 0.05),
+    "TopVia1": (0.42, 0.42, 0.42, "Metal5", "TopMetal1", 0.42),
+}
+
+
+def filled_cuts(layout, cell, cut, x1, y1, x2, y2):
+    """An array of one cut level filling a box, with both metals drawn over the box plus their enclosure."""
+    size, space, wide, lower, upper, enclose = FILL_RULES[cut]
+    inner = 0.10 if cut == "TopVia1" else enclose
+    count = [max(1, int((span - 2 * inner + space) / (size + space) + 1e-9)) for span in (x2 - x1, y2 - y1)]
+    if min(count) > 3:
+        count = [max(1, int((span - 2 * inner + wide) / (size + wide) + 1e-9)) for span in (x2 - x1, y2 - y1)]
+        space = wide
+    nx, ny = count
+    x0 = snap((x1 + x2) / 2 - (nx * size + (nx - 1) * space) / 2)
+    y0 = snap((y1 + y2) / 2 - (ny * size + (ny - 1) * space) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            cx, cy = x0 + i * (size + space), y0 + j * (size + space)
+            box(layout, cell, cut, cx, cy, cx + size, cy + size)
+    xa, ya, xb, yb = x0, y0, x0 + nx * size + (nx - 1) * space, y0 + ny * size + (ny - 1) * space
+    box(layout, cell, lower, min(x1, xa - inner), min(y1, ya - inner), max(x2, xb + inner), max(y2, yb + inner))
+    box(layout, cell, upper, min(x1, xa - enclose), min(y1, ya - enclose), max(x2, xb + enclose), max(y2, yb + enclose))
+    return nx * ny
 
 
 def finish(layout, out):
