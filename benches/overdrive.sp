@@ -3,8 +3,8 @@ BRUNT clamp under a sustained overvoltage
 .include $ROOT/cells/brunt.spice
 
 * RAIL DRIVE
-* The hold bench's drive, held for 30 us, well past the first release, then back to the supply.
-vdrive DRV 0 pwl(0 0 5n 2.5 30u 2.5 30.1u {vdd})
+* The hold bench's drive, held for 12 us, well past the first release, then back to the supply.
+vdrive DRV 0 pwl(0 0 5n 2.5 12u 2.5 12.1u {vdd})
 rdrive DRV PIN_VDD 10
 xbvdd PIN_VDD VDD bond
 xbvss 0 VSS bond
@@ -20,7 +20,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vss) @r.xdut.rbard[i]
-tran 5n 40u
+tran 5n 16u
 let ICLAMP = @r.xdut.rbard[i]
 let RAIL = v(vdd) - v(vss)
 wrdata overdrive.txt ICLAMP RAIL

@@ -56,12 +56,12 @@ l=41.6u
 model=rhigh
 body=VSS
 spiceprefix=X
-b=31
+b=39
 m=1
 }
 C {devices/lab_pin.sym} 400 370 2 0 {name=l11 lab=HOLD}
 C {devices/lab_pin.sym} 400 430 2 0 {name=l12 lab=VSS}
-T {4 Mohm, tau_h near 10 us} 440 390 0 0 0.2 0.2 {}
+T {5 Mohm, tau_h near 12.5 us} 440 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=RT
 w=0.5u
 l=41.66u

@@ -10,7 +10,7 @@ from common import JMAX, box, cuts, filled_cuts, finish, label, layer, pcell, pl
 # The bent rhigh bodies are the schematic's, with its b and its l (one stripe of the PCell).
 RE = {"w": "0.5u", "l": "41.66u", "b": "7"}
 RT = {"w": "0.5u", "l": "41.66u", "b": "7"}
-RH = {"w": "0.5u", "l": "41.6u", "b": "31"}
+RH = {"w": "0.5u", "l": "41.6u", "b": "39"}
 CE, CH, CT = 14.0, 41.0, 10.0
 MSET = {"w": "10u", "l": "0.4u", "ng": "2"}
 MHN = {"w": "10u", "l": "0.45u", "ng": "2"}
@@ -21,7 +21,7 @@ TRACKS = ["VSS", "VDD", "DET", "HOLD", "TRIG"]
 TRACK_Y0, TRACK_PITCH, TRACK_W = 2.4, 1.5, 0.8
 ROW_Y = 11.5
 STUB = 0.3
-WIDTH, HEIGHT = 107.0, 59.0
+WIDTH, HEIGHT = 113.0, 59.0
 
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUT_OF = dict(zip(STACK[1:], ["Via1", "Via2", "Via3", "Via4", "TopVia1"]))
@@ -151,8 +151,8 @@ for name, params, x, nets in (("RE", RE, 3.0, ("VDD", "DET")), ("RT", RT, 10.0, 
 
 # CAPACITORS
 # All bottom plates are on VSS, so one Metal5 plane carries them to the ring.
-X_COL = 87.0
-mim_h = cap(CH, 43.0, 14.5)
+X_COL = 93.0
+mim_h = cap(CH, 49.0, 14.5)
 mim_t = cap(CT, X_COL, 21.0)
 mim_e = cap(CE, X_COL, mim_t.top + 1.8)
 plane = pya.Region()
