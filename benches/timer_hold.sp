@@ -17,7 +17,7 @@ xmn1m NOR VSS VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 .control
 set num_threads=1
 save v(trig)
-tran 10n 30u
+tran 20n 80u
 meas tran trig_cross when v(trig)=0.9 rise=1
 let trig_low_us = trig_cross*1e6
 print trig_low_us

@@ -61,7 +61,7 @@ m=1
 }
 C {devices/lab_pin.sym} 400 370 2 0 {name=l11 lab=HOLD}
 C {devices/lab_pin.sym} 400 430 2 0 {name=l12 lab=VSS}
-T {5 Mohm, tau_h near 12.5 us} 440 390 0 0 0.2 0.2 {}
+T {5 Mohm, tau_h near 12.5 us. The ramp never sets HOLD, so only the edge detector's tau faces the 10 us ramp.} 440 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=RT
 w=0.5u
 l=41.66u
@@ -76,8 +76,8 @@ C {devices/lab_pin.sym} 800 30 2 0 {name=l14 lab=TRIG}
 T {TRIG pull-up, 1 Mohm. A resistor rather than a weak PMOS, so that TRIG follows VDD below the PMOS threshold on a slow ramp.} 840 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=MHN
 l=0.45u
-w=10u
-ng=2
+w=40u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 820 170 2 0 {name=l15 lab=TRIG}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l16 lab=HOLD}
 C {devices/lab_pin.sym} 820 230 2 0 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 820 200 2 0 {name=l18 lab=VSS}
-T {holds TRIG while HOLD is high} 860 190 0 0 0.2 0.2 {}
+T {holds TRIG while HOLD is high. 40 um, so that it still holds TRIG against RT with the rail near 0.9 V and a cold threshold} 860 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CT
 model=cap_cmim
 w=10u

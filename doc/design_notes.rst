@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each design failure met on the way is kept here with its cause and fix. Figures name the bench and corner that
-made them. All figures are from schematic netlists, because no cell is drawn yet.
+made them, and say whether they come from schematic or extracted netlists. The attempts at the capacitance trade
+were run on schematic netlists with ``signoff sim`` at the corners named; the figures of the design as kept are in
+the README, from ``signoff run`` on the extracted netlists.
 
 Primaries and the capacitance row
 ---------------------------------
@@ -34,12 +36,92 @@ resistor. The capacitance and noise rows therefore miss by a large factor, and t
 ``signoff/pending``. The unit width hardly matters: 5, 10 and 20 um units at their share of 1.33 A drop within
 10 mV of each other, because the bulk resistance per um of width is the same for any single-finger unit.
 
-**DN at slow_hot.** DN drops 2.26 V at 1.33 A at slow_hot, 60 mV over its 2.2 V budget. The pad row still holds
-there, because the clamp rail is lower than its budget (see the HBM results in the README). About 240 units would
-restore the budget.
+**Attempt 2: shared-drain units and the pad margin.** A unit of two 20 um fingers round a shared drain passes about
+15% more current per fF than a single finger (DC and AC runs of single units at typical: 1.72 against 1.49 mA/fF
+for the PMOS and 1.34 against 1.13 mA/fF for the NMOS at 2.5 V forward), because its drain junction is shared. We
+sized DP and DN to a bond-pad peak near 4.3 V at the worst corner: 77 and 69 units of 40 um (3.1 mm and 2.8 mm).
+
+**Attempt 3: a lower rail.** The primaries' drop is what the pad row leaves above the clamp rail. A clamp of 15000 um
+in place of 10000 um lowers the rail at slow_hot from 1.86 V to 1.68 V at 1.33 A, and gives the primaries the
+difference, so DP and DN shrank to 64 and 58 units on the schematic. A clamp of 20000 um lowered the rail by only
+33 mV more (``hbm_ps`` at slow_hot), so 15000 um is the width beyond which the rail no longer moves. The wider clamp
+pulls the rail lower during the hold row and shortens the hold, so RH grew from 2 to 5 Mohm (see the clamp trigger
+below). Once drawn, the primaries proved stronger than their schematic (see the layout notes below), and we sized
+them again on the extracted cell to a bond-pad peak of 4.29 V in ND at slow_hot: 54 and 49 units (2.2 mm and
+2.0 mm).
+
+Both attempts use the secondaries of the next section, which is what meets the pad leakage row.
+
+.. list-table:: Worst figure over the five corners (noise at typical). Attempts 1 and 2 and the first row of
+   attempt 3 are schematic; the kept design is extracted, from ``signoff run signoff/brunt.toml``.
+   :header-rows: 1
+
+   * - Attempt
+     - Primaries
+     - Clamp
+     - added_cap
+     - noise_ratio
+     - testmode_pad
+     - pad peak
+     - gate
+   * - 1
+     - 250 and 230 single 10 um fingers
+     - 10000 um
+     - 2854 fF
+     - 5.21
+     - 101 nA
+     - 4.23 V (ND, slow_hot)
+     - 2.80 V (PS, slow_hot)
+   * - 2
+     - 77 and 69 units of 2 x 20 um
+     - 10000 um
+     - 2451 fF
+     - 4.60
+     - 13.2 nA
+     - 4.26 V (ND, slow_hot)
+     - 2.82 V (PS, slow_hot)
+   * - 3, schematic
+     - 64 and 58 units of 2 x 20 um
+     - 15000 um
+     - 2080 fF
+     - 4.03
+     - 7.8 nA
+     - 4.28 V (ND, slow_hot)
+     - 2.62 V (PS, slow_hot)
+   * - 3, kept, extracted
+     - 54 and 49 units of 2 x 20 um
+     - 15000 um
+     - 1925 fF
+     - 3.79
+     - 5.1 nA
+     - 4.29 V (ND, slow_hot)
+     - 2.62 V (PS, slow_hot)
+
+The pad peak of attempt 1 is its 4.10 V at the macro's pad plus the 0.13 V of pad-path metal that the bond pad
+adds. On the schematic the pad leakage of attempts 2 and 3 is also met at the hot crossings sf and fs (16.7 and
+4.6 nA, and 13.9 and 5.3 nA).
+
+**Why the capacitance and noise rows stay out of reach.** At slow_hot and 2.5 V forward the best schematic unit
+passes 1.53 mA/fF (PMOS) and 1.18 mA/fF (NMOS), so 1.33 A costs about 870 fF of DP and 1130 fF of DN, which is
+what the schematic of attempt 3 measures. The drawn fingers pass more (see the layout notes), but the drawn pad
+bus adds its own sidewall capacitance (about 0.7 pF at 3 um between teeth), which a narrower bus trades against
+pad-path resistance. The drop can grow only as far as the rail falls. Even a clamp that held the rail at 0 V would
+leave the primaries 4.3 V, and the current per fF at 4.3 V is only about twice that at 2.5 V, because the bulk
+resistance (rjundo and rwello) carries the current linearly above the knee. The primaries would still add about
+1 pF, over three times the 300 fF row. The noise ratio follows the pad admittance: 5.21, 4.60, 4.03 and 3.79 at
+2.9, 2.5, 2.1 and 1.9 pF, against 1.8 at 300 fF. Both rows stay in ``signoff/pending`` as attempt 3 of 3 with these
+figures.
 
 Secondary stage
 ---------------
+
+- **Pad leakage blamed on the primaries.** At 0.6 V, 85 C and fast the pad leaked 101 nA, and we took it for the
+  primaries' subthreshold current. A DC run of the cells alone showed that the primaries net only 16.5 nA (DP feeds
+  28.7 nA in, DN draws 12.2 nA out), while the secondaries' NMOS drew 118 nA. In the kit's lv NMOS model a 0.5 um
+  long device leaks about ten times more than one of minimum length (5.1 against 0.52 nA for a 0.5 um wide unit),
+  because the halo raises the threshold of short devices, and the forward drop at 24 mA is the same. DSN is now
+  20 units of 0.5/0.13 um and DSP 20 units of 0.5/2 um (1.45 nA, seven times less than at 0.5 um). With 20 units
+  an instance carries at most 1.59 mA, near the lv NMOS IMAX of 1.54 mA (NS at slow_hot, signoff run).
 
 - **Secondary drop above its 1.0 V budget when cold.** 24 units of 0.5 um a side drop 1.020 V at the slow corner at
   their 24 mA peak. The drop moves only logarithmically with width (1.010 V at 1 um units and 0.997 V at 2 um, for
@@ -65,11 +147,117 @@ Clamp trigger
 - **Rail overshoot during the first nanoseconds.** A driver alone lags a rail rising at up to 4 V/ns, and the rail
   overshot to 2.73 V at typical. 20 pF of rail decoupling still gave 2.80 V. A 16 pF cap_cmim from VDD to the clamp
   gate (a gate-coupled start) removes the overshoot at every corner, where 5.4 pF still left 1.81 V.
-- **Open: self-retriggering under overdrive.** With the rail held at 2.5 V through 10 ohm, the clamp releases once
-  and the rail jumps from about 1 V to 2.2 V within nanoseconds. The edge detector takes that jump for a strike, so
-  the clamp turns on again and runs as a slow relaxation oscillator. The first hold meets its row at every corner,
-  and at the 1.32 V supply limit the clamp releases cleanly (1.32 V through 10 ohm or 1 ohm, block runs at typical,
-  fast and fast_cold). No locked row covers the retriggering, and it is listed as open in ``signoff/pending``.
+- **A wider clamp shortened the hold.** The 15000 um clamp of attempt 3 pulls the driven rail to about 1.0 V during
+  the hold row, and the hold node then releases sooner: 0.82 us at slow_hot on the schematic. RH went from 2 to
+  3 Mohm (1.25 us), but the drawn clamp, whose single-finger devices are stronger than its ten-finger schematic
+  instances, gave 0.98 us at slow_hot in the first extracted ``signoff run``. 4 Mohm gave 1.15 us, and 8 fixed-seed
+  mismatch samples at slow_hot then reached down to 1.04 us.
+- **The hold missed its row at a crossing.** With fast transistors and fast passives, cold or at 27 C, the clamp
+  holds the driven rail near 0.9 V. The hold node then starts low, and MHN (10 um) could not hold TRIG against RT
+  with a cold threshold: TRIG crept up to the NOR's threshold and the clamp let go for a moment at 0.63 us
+  (``make crossings``, drawn cells extracted, RH of 5 Mohm). MHN is now 40 um, so that it holds TRIG with less gate
+  drive, and RH is 5 Mohm. The hold is 2.08 us at slow_hot, and 1.41 and 1.28 us at the two crossings. The worse
+  one, fast transistors with fast passives at -20 C, is now a corner of ``signoff/brunt.toml``, so every row runs
+  there. The hold node's time constant is now near 12.5 us, longer than the 10 us ramp, which is harmless because
+  the ramp never sets the hold node; only the edge detector's 0.3 us faces the ramp.
+- **Where matching matters.** The hold ends where the slowly falling hold node lets TRIG rise through the NOR's
+  threshold, so threshold mismatch in that chain becomes time. ``hold_time_mismatch`` runs 8 fixed-seed samples at
+  slow_hot: 1.87 to 2.37 us, with a sigma of 0.16 us. The ramp row's 20 samples at fast_cold cover the other place
+  where matching matters, the NOR's trip point against the edge detector's lag. The clamp's 750 fingers and the
+  primaries average their mismatch away, and the driver's large stages switch rail to rail.
+- **Retriggering under a sustained overvoltage is designed behaviour.** With the rail held at 2.5 V through 10 ohm
+  (the hold row's drive, left on), the clamp releases after its first hold, the rail jumps towards 2 V, the edge
+  detector takes the jump for a strike and the clamp turns on again. From then on it runs as a relaxation
+  oscillator that keeps the rail below 2.0 V. A supply held above the specification's 1.32 V by a source stiff
+  enough to pass that current is treated as a strike that goes on, and the clamp keeps the receiver's rail near
+  1 V. When the drive returns to the supply, the clamp lets go. ``make overdrive`` (12 us of overvoltage, then the
+  supply; drawn cells extracted) gives:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - First hold
+       - Period
+       - Mean clamp current
+       - Lowest clamp current
+       - Rail
+       - Clamp current back at the supply
+     * - typical
+       - 5.32 us
+       - 108 ns
+       - 152 mA
+       - 67 mA
+       - 0.89 to 1.70 V
+       - 0.4 nA
+     * - slow_hot
+       - 2.10 us
+       - 77 ns
+       - 143 mA
+       - 58 mA
+       - 0.95 to 1.80 V
+       - 4.1 nA
+     * - fast
+       - 6.50 us
+       - 56 ns
+       - 157 mA
+       - 88 mA
+       - 0.82 to 1.50 V
+       - 99 nA
+
+Crossing corners
+----------------
+
+``make crossings`` runs each block's bench and the macro's benches once, outside CI, at eleven corners that the
+specification's ranges allow beyond the five locked ones: slow transistors with fast passives cold, fast and hot at
+1.08 V (with fast and with slow passives), sf and fs at both ends, typical transistors with slow and with fast
+passives, slow and hot with slow passives, and fast and cold with fast passives. All figures are with the drawn
+cells extracted.
+
+- Every HBM row, both TM strike rows, the ramp, step, test-mode and quiescent rows, the receiver's phase margin and
+  every block's own row were met at every crossing. The worst were the ND pad at 4.31 V and the PS gate at 2.62 V
+  (both slow and hot with slow passives), the pad leakage at 11.7 nA (sf), the ramp at 0.040 mA (fs, cold) and the
+  step at 0.073 V (slow and hot with slow passives).
+- The hold missed its row with fast passives at 27 C (0.69 us) and at -20 C (0.63 us). The mend is in the clamp
+  trigger section above; after it the hold is at least 1.42 us at every crossing (typical transistors with fast
+  passives), and fast and cold with fast passives is a corner of ``signoff/brunt.toml``.
+- The quiescent rail current, which the specification judges at typical alone, reaches 144 nA with fast
+  transistors, hot, at 1.08 V, against its 200 nA limit, nearly all of it the clamp's subthreshold current.
+- The receiver's own bandwidth falls to 0.98 GHz with slow transistors, cold, and fast passives (``tia_bw``, which
+  no row judges).
+
+Test-mode pin
+-------------
+
+- **TM had no primary diodes.** A 2 kV strike on TM took TM to 1812 V and TMI to 148 V. ``brunt_tmin`` now gives TM
+  a primary pair into VDD and VSS, served by the rail clamp, with RTI (2 Mohm) as its series resistor and one 2 um hv
+  diode a side at TMI. The primaries use the pad's unit and are sized for the 5 V junction rule rather than the
+  4.5 V pad row, 55 units a side, because TM has no capacitance limit. With 40 units a side (1.6 mm) TM reached
+  4.92 V at typical.
+
+Layout
+------
+
+- **The schematic's two-finger unit is weaker than its drawn fingers.** A 40 um ng=2 instance drops 2.41 V at a
+  unit's share of 1.33 A, while the same unit extracted as two 20 um devices drops 2.15 V (typical, one ngspice
+  run of each). The kit's card puts one rwello per instance, sized by the finger width, so two fingers in one
+  instance share one well resistance that two devices each have. Sizing on the schematic therefore overstated the
+  drop by about 0.26 V, and the extracted pad peak of attempt 3 at 64 and 58 units was only 4.05 V (ND, slow_hot).
+  We sized the kept design on the extracted cell instead, to 54 and 49 units and 4.29 V.
+- **The primaries' pad wiring.** The first pad bus added 1116 fF, mostly sidewall between long pad and rail straps
+  on the lower metals. Short stacks under teeth of their own net gave 860 fF, and teeth on TopMetal1 alone, 3 um
+  apart, 739 fF. Spacings of 2, 5 and 8 um gave 795, 640 and 526 fF at 50, 65 and 123 mohm of pad path, and 3 um was
+  kept as the balance.
+- **Kit PCells that fail quietly.** KLayout ends a SystemExit with status 0, and a kit PCell given bad parameters
+  draws an empty cell and goes on. The layout scripts raise RuntimeError on both, so a failed build stops make.
+- **Rule fixes in the first drawings.** Tie columns butted against the ring bars crowded the contacts (Cnt.b); they
+  stop 0.4 um short and Metal1 joins them. A TopMetal1 edge on a MIM's edge fails MIM.e, because the kit draws the
+  top plate inside the MIM; tabs start 1 um inside and plates run 0.6 um past. Abutting tie PCells left Metal1
+  notches (M1.b) and are covered by one Metal1 frame. Two thick-oxide regions 0.53 um apart failed TGO.e and share
+  one box.
+- **The clamp's caps sit over its fingers.** The fingers and bars use Metal1 to Metal4, which leaves Metal5 and
+  TopMetal1 over the rows for the 24 pF of gate coupling, whose TopMetal1 plate carries the drain current too.
+  Beside the array the caps would add about 40% to the cell's area.
 
 Receiver
 --------

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before circuit work by reviewers who had only the specification, the plan and the locked
 limits. They worked concrete cases through it by hand and reported faults they could show. A second reading of the
-plan found five more cases (S1 to S5). This table keeps each finding, its fix and the bench or run that covers it.
+plan found five more cases (S1 to S5). The first landing was then reviewed in the same way, with single-corner runs
+and runs of single kit units (L1 to L7). This table keeps each finding, its fix and the bench or run that covers it.
 Where a fix belongs to a part that is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -57,8 +58,11 @@ Where a fix belongs to a part that is not built yet, the case stands in ``signof
    * - R7
      - A broken layout, or an extracted row run on the schematic, passes the models configuration.
      - serious
-     - Each drawn cell gets its own analog configuration, and rows still on the schematic are listed as pending.
-     - not built yet, listed in ``signoff/pending``
+     - Each drawn cell has its own analog configuration with DRC, LVS and extraction and one row on the block
+       alone, and the models configuration simulates the drawn cells' extracted netlists. The drawn path
+       resistance enters the top cell from the layout scripts.
+     - ``signoff/brunt_primary.toml``, ``brunt_tmin``, ``brunt_clamp``, ``brunt_timer`` and ``brunt_driver``;
+       the planted layout fault in the clamp
    * - R8
      - Figures that pass by sign or start state, such as a plain maximum of an NS pad voltage.
      - moderate
@@ -93,8 +97,9 @@ Where a fix belongs to a part that is not built yet, the case stands in ``signof
        the pad. 80 mohm inside the clamp moves the gate by 0.1 V unseen.
      - serious
      - The top cell places the clamp's metal in series with its drain and source, inside the taps, and only the
-       rest of the path stays at the pad. The drawn figure replaces the estimate once the layout exists.
-     - HBM benches; the drawn figure is not built yet and is listed in ``signoff/pending``
+       rest of the path stays at the pad. The drawn figures, which ``make layout`` writes beside the GDS, replace
+       the estimates.
+     - HBM benches, with the drawn resistance of the clamp, the pad path and the primaries' rails
    * - S4
      - The ramp and hold rows together. Changing the timer's tau or trip ratio moves the hold and the ramp release
        together, so no plain RC chain meets both.
@@ -105,6 +110,57 @@ Where a fix belongs to a part that is not built yet, the case stands in ``signof
    * - S5
      - Rows marked extracted pass on schematic netlists, because the only configuration is of kind models.
      - serious
-     - One analog configuration per drawn cell, and the extracted rows read its extracted netlist. Until the
-       layouts exist, each such row stands in ``signoff/pending`` as schematic.
-     - not built yet, listed in ``signoff/pending``
+     - One analog configuration per drawn cell, and the extracted rows read its extracted netlist. The
+       secondary and the receiver are not among the cells the specification has drawn, and stay schematic.
+     - ``signoff run`` on every configuration in ``signoff/``
+   * - L1
+     - A 2 kV strike on the TM pin with VSS grounded and the pad and VDD floating. TM had only its rhigh pull-down
+       and filter, so TM reached 1812 V and TMI 148 V on the gates of the NOR inputs.
+     - serious
+     - The new leaf ``brunt_tmin`` gives TM its own primary pair into VDD and VSS (55 two-finger hv units a side,
+       sized for the 5 V junction rule), keeps RTI as its series resistor, and adds one small hv diode a side at
+       TMI. The rail clamp serves the TM primaries.
+     - ``hbm_tm_ps`` and ``hbm_tm_nd`` with the rows ``tm_ps_gate``, ``tm_ps_junction``, ``tm_nd_gate`` and
+       ``tm_nd_junction`` of ``signoff/brunt.toml``, every corner
+   * - L2
+     - The locked HBM, main_corners and hold rows gave no reason for a bench without a supply, so ``signoff run``
+       left them open and a stand-in target printed their figures.
+     - serious
+     - The lock now carries the reason. The ten stand-in rows and the stand-in target are gone, and ``signoff
+       run`` judges every HBM row at every corner.
+     - ``signoff run signoff/brunt.toml``
+   * - L3
+     - ND at slow_hot. ``pad_peak_v`` read the macro's pad behind the pad-path metal, about 0.13 V below the bond
+       pad.
+     - moderate
+     - The HBM benches read the bond pad, ahead of the pad-path metal, against the die node of the grounded rail.
+       The drawn pad-path resistance sits inside the top cell between the bond pad and the primaries.
+     - HBM benches; ``tests/test_measure.py`` checks that the figure follows the bond pad and not the die pad
+   * - L4
+     - The capacitance trade. Single kit units pass at best about 2 mA per fF at 3 V forward, so 1.33 A within
+       the pad budget costs over a picofarad of primaries.
+     - serious
+     - Two more recorded attempts (shared-drain units and the pad margin, then a wider clamp for a lower rail).
+       The third is kept. The capacitance and noise rows stay unmet with their best figures and the analysis in
+       the design notes.
+     - ``cap`` and ``noise`` rows; attempts in ``doc/design_notes.rst``
+   * - L5
+     - Pad leakage at 0.6 V, 85 C and fast was 101 nA against 20 nA.
+     - moderate
+     - Most of it was the secondaries, not the primaries. An lv NMOS of 0.5 um length leaks ten times more than
+       one of minimum length in the kit's model, and the lv PMOS leaks seven times less at 2 um. The secondaries
+       now use those lengths, and the primaries' opposite leakages are left to cancel as they did.
+     - ``testmode`` row at every corner, and the hot crossings (``make crossings``)
+   * - L6
+     - With the rail held at 2.5 V through 10 ohm the clamp releases and retriggers.
+     - moderate
+     - Designed behaviour. After the first hold the clamp runs as a relaxation oscillator that keeps the rail
+       below 2.0 V, with a period of 56 to 108 ns and a mean current near 150 mA, and lets go when the rail returns to the supply (design notes).
+     - ``make overdrive`` (the ``overdrive`` bench, 40 us, outside the rows)
+   * - L7
+     - Margins at higher stress. The PS gate reached 2.98 V at 3 kV typical, and 4 kV at slow_hot passed the
+       5 V junction rule.
+     - note
+     - The stretch rows stay printed at every corner. The wider clamp of the third attempt lowers the rail at
+       slow_hot from 1.86 V to 1.68 V, which the drawn clamp metal partly takes back.
+     - stretch rows of ``signoff run``

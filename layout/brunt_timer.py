@@ -13,7 +13,7 @@ RT = {"w": "0.5u", "l": "41.66u", "b": "7"}
 RH = {"w": "0.5u", "l": "41.6u", "b": "39"}
 CE, CH, CT = 14.0, 41.0, 10.0
 MSET = {"w": "10u", "l": "0.4u", "ng": "2"}
-MHN = {"w": "10u", "l": "0.45u", "ng": "2"}
+MHN = {"w": "40u", "l": "0.45u", "ng": "4"}
 
 # FLOORPLAN
 # Horizontal tracks on Metal3 along the bottom, a Metal2 stub down from every terminal, Metal1 inside devices.
@@ -21,7 +21,7 @@ TRACKS = ["VSS", "VDD", "DET", "HOLD", "TRIG"]
 TRACK_Y0, TRACK_PITCH, TRACK_W = 2.4, 1.5, 0.8
 ROW_Y = 11.5
 STUB = 0.3
-WIDTH, HEIGHT = 113.0, 59.0
+WIDTH, HEIGHT = 120.0, 59.0
 
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUT_OF = dict(zip(STACK[1:], ["Via1", "Via2", "Via3", "Via4", "TopVia1"]))
@@ -187,7 +187,7 @@ vias("Via1", active.right + 0.7, gate.bottom, active.right + 1.0, gate.top)
 stub("DET", active.right + 0.85, gate.top)
 
 # MHN ties to the ring through the VSS track.
-x = X_COL + 8.5
+x = X_COL + 19.0
 source, gate, drains, active = mos("nmosHV", MHN, x, y)
 box(layout, top, "Metal1", x - 1.0, source.bottom, source.right, source.top)
 drop("VSS", x - 0.7, source.center().y)
