@@ -155,7 +155,8 @@ Where a fix belongs to a part that is not built yet, the case stands in ``signof
      - With the rail held at 2.5 V through 10 ohm the clamp releases and retriggers.
      - moderate
      - Designed behaviour. After the first hold the clamp runs as a relaxation oscillator that keeps the rail
-       below 2.0 V, with a period of 56 to 108 ns and a mean current near 150 mA, and lets go when the rail returns to the supply (design notes).
+       below 2.0 V, with a period of 56 to 108 ns and a mean current near 150 mA, and lets go when the rail
+       returns to the supply (design notes).
      - ``make overdrive`` (the ``overdrive`` bench, 40 us, outside the rows)
    * - L7
      - Margins at higher stress. The PS gate reached 2.98 V at 3 kV typical, and 4 kV at slow_hot passed the

@@ -39,7 +39,9 @@ The primaries, the TM input, the clamp, the timer and the driver are drawn. Ever
 netlists (capacitance only), with their drawn path resistance added in the top cell from the layout scripts. The
 secondary stage and the receiver are not drawn and stay schematic, so signoff reports each row as "met on the
 schematic". "signoff run" is `signoff run signoff/brunt.toml` of this commit; the pad's figure is the bond pad,
-ahead of the pad-path metal, against the die node of the grounded rail.
+ahead of the pad-path metal, against the die node of the grounded rail. Besides the five locked corners, the models
+configuration runs every row at a sixth, fast transistors with fast passives at -20 C, where the hold once missed
+its row (`make crossings`).
 
 | Row | Limit | Worst figure | Corner | Netlist | Status |
 |---|---|---|---|---|---|
@@ -51,11 +53,11 @@ ahead of the pad-path metal, against the die node of the grounded rail.
 | ramp_clamp | 1 mA | 0.046 mA | slow | extracted | met |
 | ramp_clamp_mismatch, 20 samples | 1 mA | 0.040 mA | fast_cold | extracted | met |
 | step_gate | 0.3 V | 0.071 V | slow | extracted | met |
-| hold_time | 1 us | 1.28 us | slow_hot | extracted | met |
+| hold_time | 1 us | 1.30 us | fast_cold_fastpass | extracted | met |
 | noise_ratio | 1.8 | 3.79 | typical | extracted | missed, out of reach after three attempts |
 | testmode_rail | 3 uA | 0.13 uA | fast_cold | extracted | met |
 | testmode_pad | 20 nA | 5.1 nA | fast_cold | extracted | met |
-| quiescent | 200 nA | 0.63 nA | typical | extracted | met |
+| quiescent | 200 nA | 0.64 nA | typical | extracted | met |
 | tia_stability | 45 deg | 95.4 deg | typical | extracted | met |
 | tia_startup | 1 us | 0 us | all | extracted | met |
 | model_agreement | 10% | | | | model not built |
@@ -69,7 +71,7 @@ decay:
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| hold_time_mismatch, 8 samples | 1 us | 1.05 us | slow_hot | met |
+| hold_time_mismatch, 8 samples | 1 us | 1.87 us | slow_hot | met |
 | tm_ps_gate, TMI from either rail | 3.0 V | 1.65 V | slow_hot | met |
 | tm_ps_junction | 5.0 V | 4.20 V | slow_hot | met |
 | tm_nd_gate, TMI from either rail | 3.0 V | 1.78 V | slow_hot | met |
@@ -99,7 +101,7 @@ LVS (netgen) and capacitance extraction, and one row on the block alone. Every c
 | brunt_primary | 176 x 114 um | 206 hv fingers of 20 um | forward drop at 1.33 A, at most 2.55 V | 2.51 V, slow_hot |
 | brunt_tmin | 179 x 173 um | 222 hv fingers, 2 rhigh, 1 cap_cmim | forward drop at 1.33 A, at most 3.0 V | 2.42 V, slow_hot |
 | brunt_clamp | 118 x 243 um | 750 hv fingers of 20 um, 18 cap_cmim | rail at 1.33 A, gate on the rail, at most 1.75 V | 1.60 V, slow_hot |
-| brunt_timer | 113 x 59 um | 4 hv fingers, 3 rhigh, 3 cap_cmim | TRIG low after a rail edge, at least 1.0 us | 10.1 us, slow_hot |
+| brunt_timer | 120 x 59 um | 6 hv fingers, 3 rhigh, 3 cap_cmim | TRIG low after a rail edge, at least 1.0 us | 11.2 us, slow_hot |
 | brunt_driver | 50 x 36 um | 45 hv fingers | TRIG to GATE at 90%, at most 50 ns | 6.5 ns, slow_hot |
 
 `make layout` prints the drawn resistance of each discharge path from the kit's typical sheet and cut resistances,
