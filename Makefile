@@ -59,21 +59,21 @@ signoff: netlists layout
 # The arguments are checked before anything is built, so a bad one writes nothing.
 hbm:
 	@python3 -m brunt_tools.hbm --check '$(MODE)' '$(CORNER)' '$(KV)'
-	@$(MAKE) --no-print-directory netlists
+	@$(MAKE) --no-print-directory netlists layout
 	python3 -m brunt_tools.hbm '$(MODE)' '$(CORNER)' '$(KV)'
 
-noise: netlists
+noise: netlists layout
 	signoff sim signoff/brunt.toml noise --corner typical
 
 overdrive: netlists layout
 	signoff sim signoff/brunt.toml overdrive --corner typical,slow_hot,fast
 
-testmode: netlists
+testmode: netlists layout
 	signoff sim signoff/brunt.toml testmode --corner fast --at vdd=1.32 --at temp=85
 
 # BLOCK BENCHES
-# The primary forward drop and the receiver's own bandwidth are judged by no row, so signoff run skips them.
-blocks: netlists
+# The secondary's forward drop and the receiver's own bandwidth are judged by no row, so signoff run skips them.
+blocks: netlists layout
 	signoff sim signoff/brunt.toml primary
 	signoff sim signoff/brunt.toml tia_bw
 
