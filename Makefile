@@ -14,9 +14,9 @@ LAYOUTS := brunt_primary brunt_tmin brunt_clamp brunt_timer brunt_driver
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlists layout images test pytest signoff blocks crossings hbm noise overdrive testmode tlp clean
+.PHONY: all netlists layout model images test pytest signoff blocks crossings hbm noise overdrive testmode tlp sweep clean
 
-all: netlists layout
+all: netlists layout model
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -35,6 +35,13 @@ build/gds/%.gds: layout/%.py $(wildcard layout/common.py)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
 	@test -s $@ || { echo "layout script $< wrote no $@"; exit 1; }
 
+# VERILOG-A MODEL
+model: build/model/brunt.osdi
+
+build/model/brunt.osdi: model/brunt.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # LAYOUT VIEWS
 # The committed doc/img/CELL_layout.png pictures come from here.
 images: layout
@@ -44,12 +51,12 @@ images: layout
 	done
 
 # CHECKS
-test: netlists layout pytest signoff
+test: netlists layout model pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
@@ -77,13 +84,37 @@ blocks: netlists layout
 	signoff sim signoff/brunt.toml primary
 	signoff sim signoff/brunt.toml tia_bw
 
+# DATASHEET PLOTS
+# The committed doc/img PNGs of pad capacitance, receiver noise, the worst 2 kV strikes and the clamp's TLP
+# curves come from here.
+# The worst strikes at slow_hot are ND for the pad and PS for the gate.
+.PHONY: plots
+plots: netlists layout
+	python3 -m brunt_tools.plots
+	@$(MAKE) --no-print-directory hbm MODE=ND CORNER=slow_hot KV=2
+	@$(MAKE) --no-print-directory hbm MODE=PS CORNER=slow_hot KV=2
+	cp build/hbm/hbm_nd_slow_hot_2kv.png build/hbm/hbm_ps_slow_hot_2kv.png doc/img/
+	@$(MAKE) --no-print-directory tlp DEV=clamp WINDOW=early
+	python3 -m brunt_tools.tlp --windows clamp typical doc/img/tlp_clamp.png
+
 # CROSSINGS
 # The crossing corners of the specification's ranges, once and outside CI; figures are kept in the design notes.
 crossings: netlists layout
 	crossings/run.sh | tee build/crossings.log
 
+# MODEL SWEEP
+# 0.5 to 8 kV in the four modes on the Verilog-A model, fitted at each corner; the table and doc/img/model_sweep.png
+# come from here.
+sweep: netlists layout model
+	signoff sim signoff/brunt.toml sweep --corner typical,slow_hot,fast --out build/sweep
+	python3 -m brunt_tools.sweep --report build/sweep doc/img/model_sweep.png | tee build/sweep/table.txt
+
+# TLP
+# 100 ns pulses through a 50 ohm line into one device at one corner, averaged over the early or the late window.
 tlp:
-	@echo "make tlp is not built yet; it is listed in signoff/pending" >&2; exit 1
+	@python3 -m brunt_tools.tlp --check '$(DEV)' '$(WINDOW)' '$(CORNER)'
+	@$(MAKE) --no-print-directory netlists layout
+	python3 -m brunt_tools.tlp '$(DEV)' '$(WINDOW)' '$(CORNER)'
 
 clean:
 	rm -rf build

@@ -113,6 +113,15 @@ def tail_mean(time, wave, share=0.1):
     return float(np.mean(np.asarray(wave)[tail]))
 
 
+def strike_peaks(time, pin, ground, rxin, vdd, vss, sign):
+    """The receiver gate's largest voltage from either rail and the struck pin's peak over the grounded pin."""
+    _check(time, pin, ground, rxin, vdd, vss)
+    return {
+        "gate_oxide_v": float(np.max(np.maximum(np.abs(rxin - vss), np.abs(vdd - rxin)))),
+        "pad_peak_v": float(max(np.max(sign * (pin - ground)), 0.0)),
+    }
+
+
 def hbm_figures(waves, mode, secondary_instances):
     """Figures of one HBM strike, each a magnitude in the sense of its row.
 
@@ -134,10 +143,9 @@ def hbm_figures(waves, mode, secondary_instances):
     tm, tmi = waves["TM"], waves["TMI"]
     _check(time, pin, pad, rxin, vdd, vss, tm, tmi)
 
-    figures = {}
-    figures["gate_oxide_v"] = float(np.max(np.maximum(np.abs(rxin - vss), np.abs(vdd - rxin))))
-    peak = "pad_peak_v" if HBM_MODES[mode]["pin"] == "BOND" else "pin_peak_v"
-    figures[peak] = float(max(np.max(sign * (pin - ground)), 0.0))
+    figures = strike_peaks(time, pin, ground, rxin, vdd, vss, sign)
+    if HBM_MODES[mode]["pin"] != "BOND":
+        figures["pin_peak_v"] = figures.pop("pad_peak_v")
     figures["rail_peak_v"] = float(np.max(vdd - vss))
     figures["tm_pin_peak_v"] = float(np.max(np.abs(tm - vss)))
     figures["tmi_peak_v"] = float(np.max(np.abs(tmi - vss)))

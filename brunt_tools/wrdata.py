@@ -5,8 +5,11 @@ class WaveformError(ValueError):
     pass
 
 
-def read_wrdata(path, names):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, names, rising=True):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    The first column must rise unless rising is false, as in a nested DC sweep.
+    """
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -30,7 +33,7 @@ def read_wrdata(path, names):
 
     # TIME COLUMN
     time = data[:, 0]
-    if np.any(np.diff(time) < 0):
+    if rising and np.any(np.diff(time) < 0):
         raise WaveformError(f"{path}: time runs backwards")
 
     waves = {"time": time}

@@ -1,13 +1,6 @@
 * BRUNT input-protection macro
-* The drawn cells' path resistances, written by their layout scripts (make layout).
-.include $ROOT/build/gds/brunt_primary_metal.sp
-.include $ROOT/build/gds/brunt_tmin_metal.sp
-.include $ROOT/build/gds/brunt_clamp_metal.sp
-
-* ASSEMBLY STRAPS
-* The straps between the drawn cells are not drawn. Estimated as TopMetal2 40 um wide: 50 um from the clamp's
-* VDD taps to a primary header and 200 um round the array to the other.
-.param rstrap_vdd=0.014 rstrap_vss=0.055
+* Drawn path resistance and assembly straps, shared with the Verilog-A model's card.
+.include $ROOT/cells/brunt_metal.spice
 
 .subckt brunt PAD RXIN VDD VSS TM
 * PAD PATH
@@ -21,8 +14,8 @@ rprims PVSS VSS {rrail_dn + rstrap_vss}
 * SECONDARY
 * Rs taps the pad bus at the bond pad, where the strike's voltage is highest.
 xsec PAD RXIN SVDD SVSS brunt_secondary
-rsecp SVDD VDD 0.2
-rsecn SVSS VSS 0.2
+rsecp SVDD VDD {rstrap_sec}
+rsecn SVSS VSS {rstrap_sec}
 
 * TEST-MODE PIN
 rtmpad TM TMP {max(rtm_dp, rtm_dn)}

@@ -4,7 +4,7 @@ Design notes
 Each design failure met on the way is kept here with its cause and fix. Figures name the bench and corner that
 made them, and say whether they come from schematic or extracted netlists. The attempts at the capacitance trade
 were run on schematic netlists with ``signoff sim`` at the corners named; the figures of the design as kept are in
-the README, from ``signoff run`` on the extracted netlists.
+the datasheet, from ``signoff run`` on the extracted netlists.
 
 Primaries and the capacitance row
 ---------------------------------
@@ -278,3 +278,27 @@ Benches
 - **The stray capacitance bypassed the series inductance.** Our first tester placed the 1 pF stray across both the
   1.5 kohm resistor and the 5 uH inductance, so a 0.4 A spike reached the pad within 0.5 ns. The stray belongs across
   the resistor alone, ahead of the inductance.
+
+Verilog-A model
+---------------
+
+The figures of this section come from ``signoff sim signoff/brunt.toml model`` or ``sweep`` at typical, drawn cells
+extracted.
+
+- **A diode with a linear series resistance misfit the primaries.** Above the knee a gate-tied-off hv unit
+  conducts as a MOS channel as well as a junction, and the bulk network's resistance falls from about 1.4 ohm at
+  1 A to 1.1 ohm at 4 A. The first fit settled at an ideality of 2.3 and a saturation current of 140 nA, which
+  would have made the model's pad leak tens of nanoamps. The diode now has a high-injection knee (ikf) and a
+  reverse saturation current of its own, taken from a point at mid-supply; the forward fit error fell from 71 to
+  39 mV rms on DP.
+- **The rail capacitance has a step.** Below about 0.9 V the driver does not hold the clamp gate and the rail
+  shows 21 pF; above it, 39 pF. No depletion law fits both (31% rms). A strike takes the rail past 0.9 V within a
+  nanosecond, so the fit starts there (0.8% rms).
+- **The clamp gate follows the rail through its drain coupling.** The first gate stage, a first-order lag towards
+  the rail, left 104 mV rms against the driver's record, because the clamp's drain-gate capacitance lifts the gate
+  with the rail before the driver acts. A coupling term (kc) brings it to 63 mV.
+- **The model held the clamp off in ND mode.** The first sweep gave a gate of 22 V at 2 kV ND. TM floats on its
+  10 pF to the grounded VDD pin while VSS falls, so TM rose above VSS and the model read it as test mode. In the
+  circuit TMI follows TM only through RTI and CTI, about 4.5 us. The model now has that lag as a state fitted from
+  brunt_tmin. ND at 2 kV now gives 4.00 V at the pad at typical, and 4.28 V at slow_hot against the transistors'
+  4.29 V there (``make sweep`` and ``signoff run``).

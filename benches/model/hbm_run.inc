@@ -1,0 +1,13 @@
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xh.pad) v(xh.rxin) v(xh.vdd) v(xh.vss) i(v.xzap.vmeas)
+tran 200p 400n
+let BOND = v(xh.pad)
+let RXIN = v(xh.rxin)
+let VDD = v(xh.vdd)
+let VSS = v(xh.vss)
+let ISTRIKE = i(v.xzap.vmeas)
+wrdata strike.txt BOND RXIN VDD VSS ISTRIKE
+.endc

@@ -1,0 +1,274 @@
+import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.optimize import least_squares
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+FC = 0.5
+SOFT = 0.02
+
+
+class FitError(ValueError):
+    pass
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + 273.15) / CHARGE
+
+
+def _arrays(*columns, least=4):
+    arrays = [np.asarray(column, dtype=float) for column in columns]
+    length = len(arrays[0])
+    for array in arrays:
+        if array.ndim != 1 or len(array) != length:
+            raise FitError("columns differ in length or shape")
+        if not np.all(np.isfinite(array)):
+            raise FitError("a value is not finite")
+    if length < least:
+        raise FitError(f"{length} points, at least {least} needed")
+    return arrays
+
+
+def _converged(result, what):
+    if not result.success or not np.all(np.isfinite(result.x)):
+        raise FitError(f"the {what} fit did not converge: {result.message}")
+    return result.x
+
+
+# SMOOTH RAMP AND STEP
+# The same forms as in the Verilog-A model.
+def ramp(x, s=SOFT):
+    x = np.asarray(x, dtype=float)
+    return np.maximum(x, 0.0) + s * np.log1p(np.exp(-np.abs(x) / s))
+
+
+def step(x):
+    return 0.5 * (1.0 + np.tanh(0.5 * np.asarray(x, dtype=float)))
+
+
+# FORWARD DIODE
+# Ideal at low current, square-root (high injection) above the knee current ikf, then the series resistance.
+def diode_voltage(current, saturation, ideality, knee, series, vt):
+    current = np.asarray(current, dtype=float)
+    injected = 0.5 * (current ** 2 / knee + np.sqrt(current ** 4 / knee ** 2 + 4.0 * current ** 2))
+    return ideality * vt * np.log1p(injected / saturation) + current * series
+
+
+def fit_diode(voltage, current, vt, low=1e-6):
+    """Saturation current, ideality, knee current and series resistance of a forward I-V, fitted in voltage.
+
+    Points below low amperes are left out, and the rest are taken evenly in log current, so the knee and the
+    resistive part weigh alike.
+    """
+    voltage, current = _arrays(voltage, current)
+    order = np.argsort(current)
+    voltage, current = voltage[order], current[order]
+    keep = current > low
+    if np.count_nonzero(keep) < 6:
+        raise FitError("fewer than six forward points above the leakage floor")
+    voltage, current = voltage[keep], current[keep]
+    if np.any(np.diff(current) <= 0) or np.any(np.diff(voltage) < 0):
+        raise FitError("the forward I-V is not monotonic")
+    grid = np.geomspace(current[0], current[-1], 60)
+    sampled = np.interp(np.log(grid), np.log(current), voltage)
+
+    # START FROM THE LOW-CURRENT SLOPE AND THE TOP SLOPE
+    series0 = max((sampled[-1] - sampled[-6]) / (grid[-1] - grid[-6]), 1e-3)
+    ideality0 = float(np.clip((sampled[5] - sampled[0]) / (vt * np.log(grid[5] / grid[0])), 0.8, 3.0))
+    saturation0 = grid[0] / np.expm1(sampled[0] / (ideality0 * vt))
+
+    def residual(p):
+        return diode_voltage(grid, np.exp(p[0]), p[1], np.exp(p[2]), p[3], vt) - sampled
+
+    start = [np.log(max(saturation0, 1e-30)), ideality0, np.log(np.sqrt(grid[0] * grid[-1])), series0]
+    result = least_squares(residual, start, bounds=([-80, 0.5, np.log(1e-9), 0.0], [0.0, 4.0, np.log(1e3), 1e4]),
+                           x_scale=[1.0, 0.1, 1.0, series0])
+    log_saturation, ideality, log_knee, series = _converged(result, "diode")
+    return {"is": float(np.exp(log_saturation)), "n": float(ideality), "ikf": float(np.exp(log_knee)),
+            "rs": float(series), "rms_mv": float(1e3 * np.sqrt(np.mean(result.fun ** 2)))}
+
+
+def leakage_saturation(reverse, current, vt):
+    """Reverse saturation current from one reverse-biased point."""
+    if not (np.isfinite(reverse) and np.isfinite(current)) or reverse <= 0:
+        raise FitError(f"no leakage point at reverse {reverse} V")
+    return float(abs(current) / -np.expm1(-reverse / vt))
+
+
+# DEPLETION CAPACITANCE
+def junction_capacitance(reverse, cj0, vj, m):
+    reverse = np.asarray(reverse, dtype=float)
+    linear = reverse < -FC * vj
+    normal = cj0 * np.power(1.0 + np.maximum(reverse, -FC * vj) / vj, -m)
+    edge = cj0 * (1.0 - FC) ** (-m)
+    slope = edge * m / (vj * (1.0 - FC))
+    return np.where(linear, edge - slope * (reverse + FC * vj), normal)
+
+
+def fit_junction(reverse, capacitance):
+    """Zero-bias capacitance, built-in voltage and grading of a C-V curve, fitted in relative error."""
+    reverse, capacitance = _arrays(reverse, capacitance)
+    if np.any(capacitance <= 0):
+        raise FitError("a capacitance is not positive")
+    zero = float(np.interp(0.0, reverse[np.argsort(reverse)], capacitance[np.argsort(reverse)]))
+
+    def residual(p):
+        return junction_capacitance(reverse, p[0], p[1], p[2]) / capacitance - 1.0
+
+    result = least_squares(residual, [zero, 0.7, 0.4], bounds=([0.0, 0.1, 0.01], [np.inf, 5.0, 0.9]),
+                           x_scale=[zero, 0.1, 0.1])
+    cj0, vj, m = _converged(result, "junction")
+    return {"cj0": float(cj0), "vj": float(vj), "m": float(m),
+            "rms_pct": float(100 * np.sqrt(np.mean(result.fun ** 2)))}
+
+
+# CLAMP CHANNEL
+def clamp_current(vgs, vds, beta, vth, ns, theta, asat, v0, lam, vt):
+    vgs, vds = np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float)
+    veff = 2.0 * ns * vt * np.log1p(np.exp(np.minimum((vgs - vth) / (2.0 * ns * vt), 80.0)))
+    return beta * veff ** 2 / (1.0 + theta * veff) * np.tanh(vds / (asat * veff + v0)) * (1.0 + lam * np.abs(vds))
+
+
+CLAMP_NAMES = ["beta", "vth", "ns", "theta", "asat", "v0", "lambda"]
+
+
+def fit_clamp(vgs, vds, current, vt, floor=1e-3):
+    """The model's channel law fitted to drain current over a grid of gate and drain voltage.
+
+    Points under floor amperes are left out; the rest are fitted in relative error.
+    """
+    vgs, vds, current = _arrays(vgs, vds, current, least=20)
+    keep = (current > floor) & (vds > 0)
+    if np.count_nonzero(keep) < 20:
+        raise FitError("fewer than twenty on-state points")
+    vgs, vds, current = vgs[keep], vds[keep], current[keep]
+
+    def residual(p):
+        return np.log(clamp_current(vgs, vds, *p, vt) / current)
+
+    start = [1.0, 0.6, 1.3, 0.2, 0.5, 0.05, 0.02]
+    lower = [1e-4, -0.5, 0.8, 0.0, 0.05, 1e-3, 0.0]
+    upper = [1e3, 1.5, 4.0, 10.0, 3.0, 1.0, 1.0]
+    result = least_squares(residual, start, bounds=(lower, upper), x_scale=[1.0, 0.1, 0.1, 0.1, 0.1, 0.01, 0.01])
+    values = _converged(result, "clamp")
+    fitted = dict(zip(CLAMP_NAMES, (float(value) for value in values)))
+    fitted["rms_pct"] = float(100 * np.sqrt(np.mean(np.expm1(result.fun) ** 2)))
+    return fitted
+
+
+# TRIGGER STATES
+# Each stage is replayed on the recorded waveforms of its own inputs, so one stage's error does not leak into the
+# next stage's parameters.
+def _replay(time, derivative, initial):
+    time = np.asarray(time, dtype=float)
+    solution = solve_ivp(derivative, (time[0], time[-1]), [initial], method="LSODA", t_eval=time,
+                         rtol=1e-8, atol=1e-9, max_step=(time[-1] - time[0]) / 200)
+    if not solution.success or solution.y.shape[1] != len(time):
+        raise FitError(f"the replay failed: {solution.message}")
+    return solution.y[0]
+
+
+def _record(time, *waves):
+    arrays = _arrays(time, *waves, least=20)
+    if np.any(np.diff(arrays[0]) <= 0):
+        raise FitError("time does not increase")
+    return arrays
+
+
+def detector_wave(time, rail, te):
+    return _replay(time, lambda t, y: [(np.interp(t, time, rail) - y[0]) / te], rail[0])
+
+
+def hold_wave(time, rail, det, set_k, set_vt, th, set_vs, initial):
+    def derivative(t, y):
+        drive = np.interp(t, time, rail) - np.interp(t, time, det)
+        top = np.interp(t, time, rail) - y[0]
+        return [set_k * ramp(drive - set_vt) ** 2 * np.tanh(top / set_vs) - y[0] / th]
+    return _replay(time, derivative, initial)
+
+
+def trip_wave(time, rail, hold, tr_t, tr_k, tr_vt, initial):
+    def derivative(t, y):
+        pull_down = tr_k * ramp(np.interp(t, time, hold) - tr_vt) ** 2 * np.tanh(y[0] / 0.2)
+        return [(np.interp(t, time, rail) - y[0]) / tr_t - pull_down]
+    return _replay(time, derivative, initial)
+
+
+def gate_wave(time, rail, trig, dr_k, dr_s, tg, kc, initial):
+    """The driver pulls the gate towards the rail; kc is the clamp's drain-gate coupling against the gate's own."""
+    slope = np.gradient(rail, time)
+
+    def derivative(t, y):
+        supply = np.interp(t, time, rail)
+        on = step((dr_k * supply - np.interp(t, time, trig)) / dr_s)
+        return [(kc * np.interp(t, time, slope) + (on * supply - y[0]) / tg) / (1.0 + kc)]
+    return _replay(time, derivative, initial)
+
+
+def _fit_log(residual, start, lower, upper, what):
+    result = least_squares(residual, np.log(start), bounds=(np.log(lower), np.log(upper)))
+    return np.exp(_converged(result, what)), result
+
+
+def fit_detector(time, rail, det):
+    time, rail, det = _record(time, rail, det)
+    scale = max(np.ptp(rail), 1e-3)
+    values, result = _fit_log(lambda p: (detector_wave(time, rail, np.exp(p[0])) - det) / scale,
+                              [1e-7], [1e-10], [1e-3], "edge detector")
+    return {"te": float(values[0]), "rms_mv": float(1e3 * scale * np.sqrt(np.mean(result.fun ** 2)))}
+
+
+def fit_hold(time, rail, det, hold, set_vs=0.3):
+    """MSET's slew into the hold node (k, threshold) and the hold node's decay time."""
+    time, rail, det, hold = _record(time, rail, det, hold)
+    scale = max(np.ptp(hold), 1e-3)
+
+    def residual(p):
+        wave = hold_wave(time, rail, det, np.exp(p[0]), p[1], np.exp(p[2]), set_vs, hold[0])
+        return (wave - hold) / scale
+
+    result = least_squares(residual, [np.log(1e9), 0.6, np.log(5e-6)],
+                           bounds=([np.log(1e5), 0.0, np.log(1e-8)], [np.log(1e14), 1.5, np.log(1e-3)]),
+                           x_scale=[1.0, 0.1, 1.0])
+    log_k, vt, log_th = _converged(result, "hold node")
+    return {"set_k": float(np.exp(log_k)), "set_vt": float(vt), "th": float(np.exp(log_th)), "set_vs": set_vs,
+            "rms_mv": float(1e3 * scale * np.sqrt(np.mean(result.fun ** 2)))}
+
+
+def fit_trip(time, rail, hold, trig):
+    """TRIG's pull-up time and MHN's slew (k, threshold)."""
+    time, rail, hold, trig = _record(time, rail, hold, trig)
+    scale = max(np.ptp(trig), 1e-3)
+
+    def residual(p):
+        return (trip_wave(time, rail, hold, np.exp(p[0]), np.exp(p[1]), p[2], trig[0]) - trig) / scale
+
+    result = least_squares(residual, [np.log(1e-7), np.log(1e9), 0.6],
+                           bounds=([np.log(1e-10), np.log(1e4), 0.0], [np.log(1e-3), np.log(1e14), 1.5]),
+                           x_scale=[1.0, 1.0, 0.1])
+    log_t, log_k, vt = _converged(result, "trip")
+    return {"tr_t": float(np.exp(log_t)), "tr_k": float(np.exp(log_k)), "tr_vt": float(vt),
+            "rms_mv": float(1e3 * scale * np.sqrt(np.mean(result.fun ** 2)))}
+
+
+def fit_gate(time, rail, trig, gate):
+    """The driver's threshold (a share of the rail), its softness and its time constant into the clamp gate."""
+    time, rail, trig, gate = _record(time, rail, trig, gate)
+    scale = max(np.ptp(gate), 1e-3)
+
+    def residual(p):
+        return (gate_wave(time, rail, trig, p[0], np.exp(p[1]), np.exp(p[2]), p[3], gate[0]) - gate) / scale
+
+    result = least_squares(residual, [0.5, np.log(0.05), np.log(1e-9), 0.5],
+                           bounds=([0.05, np.log(1e-3), np.log(1e-12), 0.0], [0.95, np.log(1.0), np.log(1e-6), 20.0]),
+                           x_scale=[0.1, 1.0, 1.0, 0.1])
+    share, log_s, log_t, coupling = _converged(result, "driver")
+    return {"dr_k": float(share), "dr_s": float(np.exp(log_s)), "tg": float(np.exp(log_t)), "kc": float(coupling),
+            "rms_mv": float(1e3 * scale * np.sqrt(np.mean(result.fun ** 2)))}
+
+
+# PEAK AGREEMENT
+def error_pct(model, reference):
+    if not (np.isfinite(model) and np.isfinite(reference)) or reference <= 0:
+        raise FitError(f"no agreement figure from model {model} and reference {reference}")
+    return float(100.0 * abs(model - reference) / reference)

@@ -35,56 +35,16 @@ land on it too.
 
 ## Results
 
-The primaries, the TM input, the clamp, the timer and the driver are drawn. Every bench simulates their extracted
-netlists (capacitance only), with their drawn path resistance added in the top cell from the layout scripts. The
-secondary stage and the receiver are not drawn and stay schematic, so signoff reports each row as "met on the
-schematic". "signoff run" is `signoff run signoff/brunt.toml` of this commit; the pad's figure is the bond pad,
-ahead of the pad-path metal, against the die node of the grounded rail. Besides the five locked corners, the models
-configuration runs every row at a sixth, fast transistors with fast passives at -20 C, where the hold once missed
-its row (`make crossings`).
+The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the results table with every figure, the main curves,
+the Verilog-A model and the limitations. In short, at 2 kV HBM in the four modes the receiver gate stays within
+2.62 V of a rail and the pad below 4.29 V at every corner, on the drawn cells' extracted netlists, and every
+binding row is met except added_cap (1925 fF against 300 fF) and noise_ratio (3.79 against 1.8). Those two are out
+of reach in this kit's hv junction model after three recorded attempts (design notes) and stay in
+`signoff/pending` with their best figures. The model's 2 kV PS pad peak agrees with the transistors within 1.5% at
+every corner.
 
-| Row | Limit | Worst figure | Corner | Netlist | Status |
-|---|---|---|---|---|---|
-| hbm gate, 2 kV, four modes | 3.0 V | 2.62 V (PS) | slow_hot | extracted | met |
-| hbm pad peak, 2 kV, four modes | 4.5 V | 4.29 V (ND) | slow_hot | extracted | met |
-| main_typical, 2 kV PS gate | 3.0 V | 2.50 V | typical | extracted | met |
-| main_corners, 2 kV PS gate | 3.0 V | 2.62 V | slow_hot | extracted | met |
-| added_cap | 300 fF | 1925 fF | typical | extracted | missed, out of reach after three attempts |
-| ramp_clamp | 1 mA | 0.046 mA | slow | extracted | met |
-| ramp_clamp_mismatch, 20 samples | 1 mA | 0.040 mA | fast_cold | extracted | met |
-| step_gate | 0.3 V | 0.071 V | slow | extracted | met |
-| hold_time | 1 us | 1.30 us | fast_cold_fastpass | extracted | met |
-| noise_ratio | 1.8 | 3.79 | typical | extracted | missed, out of reach after three attempts |
-| testmode_rail | 3 uA | 0.13 uA | fast_cold | extracted | met |
-| testmode_pad | 20 nA | 5.1 nA | fast_cold | extracted | met |
-| quiescent | 200 nA | 0.64 nA | typical | extracted | met |
-| tia_stability | 45 deg | 95.4 deg | typical | extracted | met |
-| tia_startup | 1 us | 0 us | all | extracted | met |
-| model_agreement | 10% | | | | model not built |
-
-All figures come from signoff run. The pad rows leave 0.21 V of margin (ND at slow_hot) at the bond pad, where the
-die's pad behind the 53 to 56 mohm of pad-path metal sits about 0.07 V lower. The gate rows leave 0.38 V.
-
-The project's own configuration adds four rows for strikes on TM, with the pad
-floating, every corner, and a mismatch run of the hold, where the end of the hold is a threshold against a slow RC
-decay:
-
-| Row | Limit | Worst figure | Corner | Status |
-|---|---|---|---|---|
-| hold_time_mismatch, 8 samples | 1 us | 1.87 us | slow_hot | met |
-| tm_ps_gate, TMI from either rail | 3.0 V | 1.65 V | slow_hot | met |
-| tm_ps_junction | 5.0 V | 4.20 V | slow_hot | met |
-| tm_nd_gate, TMI from either rail | 3.0 V | 1.78 V | slow_hot | met |
-| tm_nd_junction | 5.0 V | 4.18 V | slow_hot | met |
-
-The HBM benches also print the figures of the plan's budgets (signoff run, every corner). At 2 kV the clamp rail
-peaks at 1.67 V at slow_hot, the secondary drop is at most 1.03 V (slow), a secondary instance carries at most
-1.59 mA (NS, slow_hot), TMI stays below 0.15 V during strikes on the pad, and no junction or hv oxide sees more than
-4.22 V. The clamp carries half the strike current 1.9 ns after the zap edge starts.
-
-The stretch rows gate nothing. At 4 kV the gate reaches 3.10 V (PS) and 3.07 V (ND) at slow_hot against the 3.3 V
-stretch limit, but the pad reaches 6.5 V, so a primary junction and its hv oxide see more than the 5 V we allow
-(signoff run). The added capacitance misses the 200 fF stretch limit with the binding row.
+BRUNT has no digital logic. The test mode is a static transistor path through the driver's first stage, so the
+project has no logic bench, reset test or OpenROAD flow.
 
 ![PS strike at 2 kV, typical](doc/img/hbm_ps_typical_2kv.png)
 
@@ -94,15 +54,15 @@ The plot above was written by `make hbm MODE=PS CORNER=typical KV=2` and copied 
 
 Each drawn cell has a KLayout script in layout/ and an analog configuration in signoff/ with DRC (the kit's deck),
 LVS (netgen) and capacitance extraction, and one row on the block alone. Every configuration ends in SIGNOFF PASS
-(signoff run of each).
+(signoff run of each). Sizes, device counts and pictures are in the datasheet.
 
-| Cell | Size | Extracted devices | Row of its configuration | Worst figure |
-|---|---|---|---|---|
-| brunt_primary | 176 x 114 um | 206 hv fingers of 20 um | forward drop at 1.33 A, at most 2.55 V | 2.51 V, slow_hot |
-| brunt_tmin | 179 x 173 um | 222 hv fingers, 2 rhigh, 1 cap_cmim | forward drop at 1.33 A, at most 3.0 V | 2.42 V, slow_hot |
-| brunt_clamp | 118 x 243 um | 750 hv fingers of 20 um, 18 cap_cmim | rail at 1.33 A, gate on the rail, at most 1.75 V | 1.60 V, slow_hot |
-| brunt_timer | 120 x 59 um | 6 hv fingers, 3 rhigh, 3 cap_cmim | TRIG low after a rail edge, at least 1.0 us | 11.2 us, slow_hot |
-| brunt_driver | 50 x 36 um | 45 hv fingers | TRIG to GATE at 90%, at most 50 ns | 6.5 ns, slow_hot |
+| Cell | Row of its configuration | Worst figure |
+|---|---|---|
+| brunt_primary | forward drop at 1.33 A, at most 2.55 V | 2.51 V, slow_hot |
+| brunt_tmin | forward drop at 1.33 A, at most 3.0 V | 2.42 V, slow_hot |
+| brunt_clamp | rail at 1.33 A, gate on the rail, at most 1.75 V | 1.60 V, slow_hot |
+| brunt_timer | TRIG low after a rail edge, at least 1.0 us | 11.2 us, slow_hot |
+| brunt_driver | TRIG to GATE at 90%, at most 50 ns | 6.5 ns, slow_hot |
 
 `make layout` prints the drawn resistance of each discharge path from the kit's typical sheet and cut resistances,
 and writes it beside the GDS for the top cell, which adds it in series with the extracted cells:
@@ -122,42 +82,34 @@ narrowest pad-path strap (0.26 um of Metal1) would melt only below 0.04 um, and 
 TopMetal2. The series resistor (rppd, 10 um wide) carries at most 32 mA at 2 kV, 3.2 mA/um against the kit's
 1.2 mA/um DC rule, and about twice that at 4 kV.
 
-| brunt_primary | brunt_tmin | brunt_clamp | brunt_timer | brunt_driver |
-|---|---|---|---|---|
-| ![](doc/img/brunt_primary_layout.png) | ![](doc/img/brunt_tmin_layout.png) | ![](doc/img/brunt_clamp_layout.png) | ![](doc/img/brunt_timer_layout.png) | ![](doc/img/brunt_driver_layout.png) |
+The layout pictures in the datasheet come from `make images`.
 
-The pictures come from `make images`. The planted layout fault (`tests/faults/clamp_gate_via.patch`, the clamp's
-gate straps without their via to the gate spine) is caught by LVS in the clamp's configuration.
+## Planted faults
 
-## The kit's hv junction model against the capacitance row
+Each planted fault is a patch that `signoff run` applies to a copy of the project, and each must make a check fail
+that passes without it:
 
-The hv model cards place PSP's bulk resistance in series with every drain junction (rjundo = 5000 l/w, and
-rwello = 0.002 ng/w for NMOS or 0.001 ng/w for PMOS), so the primaries pass current in proportion to their width
-and capacitance. We made three recorded attempts at the trade (doc/design_notes.rst):
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/clamp_gate_via.patch | the clamp's gate straps lose their via to the gate spine | LVS, signoff/brunt_clamp.toml |
+| tests/faults/secondary_dsn_gate.patch | DSN's gate label copied from DSP, so it reads VDD | testmode_pad, signoff/brunt.toml |
+| tests/faults/clamp_gate_on_trig.patch | the top netlist wires the clamp's gate to TRIG, not GATE | model_agreement, signoff/brunt.toml |
 
-| Attempt | Design | added_cap | noise_ratio | Pad peak | Netlist |
-|---|---|---|---|---|---|
-| 1 | single-finger units, 2.5 and 2.3 mm, 10000 um clamp | 2854 fF | 5.21 | 4.23 V | schematic |
-| 2 | shared-drain units, 3.1 and 2.8 mm, 10000 um clamp | 2451 fF | 4.60 | 4.26 V | schematic |
-| 3 (kept) | shared-drain units, 2.2 and 2.0 mm, 15000 um clamp | 1925 fF | 3.79 | 4.29 V | extracted |
-
-Even a clamp that held the rail at 0 V would leave the primaries only 4.3 V, about twice the current per fF they
-have now, and about 1 pF of primaries. The capacitance and noise rows are therefore out of reach in this kit's
-model and stay in `signoff/pending` with their best figures. The pad leakage row, which the first landing missed,
-is met: its 101 nA came from the secondaries' lv NMOS, not the primaries.
+The last one moves the model's figure: the model is fitted from correctly wired blocks, so its pad peak parts from
+the transistors' (3.65 V against 23.9 V at typical, `signoff sim` of bench model on a patched copy).
 
 ## Setting up and running the tests
 
-BRUNT needs ngspice, xschem, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off
-command. Only a run whose last line is SIGNOFF PASS is signed off. Two commands set everything up and run the tests:
+BRUNT needs ngspice, xschem, KLayout, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's
+sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. Two commands set everything up and run the tests:
 
 ```
 python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` builds the netlists from the xschem schematics and the layouts from their scripts, runs the tests of
-the waveform measurements, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`make test` builds the netlists from the xschem schematics, the layouts from their scripts and the Verilog-A model
+with OpenVAF, runs the tests of the waveform measurements, the model fits and the TLP averaging, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 CI runs the same through `.ci/run`, which also runs `make blocks`.
 
 | Command | What it does |
@@ -171,7 +123,10 @@ CI runs the same through `.ci/run`, which also runs `make blocks`.
 | `make overdrive` | the clamp under a rail held at 2.5 V through 10 ohm for 12 us, then back to the supply, at typical, slow_hot and fast |
 | `make crossings` | each block's bench at the crossing corners of the specification's ranges, outside CI |
 | `make netlists` | the leaf-cell netlists from cells/*.sch |
-| `make tlp` | not built yet |
+| `make model` | the Verilog-A model, build/model/brunt.osdi |
+| `make sweep` | 0.5 to 8 kV in the four modes on the model, fitted at typical, slow_hot and fast, and doc/img/model_sweep.png |
+| `make plots` | the datasheet's curves in doc/img: pad capacitance against bias, noise against frequency, the worst strikes and the clamp's TLP |
+| `make tlp DEV=clamp WINDOW=early` | 100 ns TLP pulses from 50 ohm into the clamp, the primary or a 10 ohm load, prints the I-V averaged over the early or late window and writes a PNG (CORNER=typical by default) |
 
 ## Layout of the project
 
@@ -179,9 +134,10 @@ CI runs the same through `.ci/run`, which also runs `make blocks`.
 |---|---|
 | cells/ | leaf cells as xschem schematics, and the top cell brunt.spice |
 | layout/ | one KLayout script a drawn cell, and the code they share |
-| benches/ | one ngspice deck a bench |
-| brunt_tools/ | waveform measurements and `make hbm` |
+| model/ | the Verilog-A model |
+| benches/ | one ngspice deck a bench, and in benches/model/ the block decks that the model is fitted from |
+| brunt_tools/ | waveform measurements, the model's fits and benches, `make hbm`, `make tlp`, `make sweep` and `make plots` |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the crossing corners and the script of `make crossings` |
-| doc/ | design review, design notes and pictures |
+| doc/ | datasheet, design review, design notes and pictures |
 | tests/ | tests of the measurements, with their inputs in tests/cases/ and the planted faults in tests/faults/ |

@@ -1,0 +1,235 @@
+# BRUNT datasheet
+
+BRUNT is a hard input-protection macro for the photodiode pad of a 1.2 V optical-link receiver on IHP SG13G2. A
+2 kV HBM strike on the pad, in any of the PS, NS, PD and ND modes, leaves the receiver's input gate within 3.0 V of
+either rail and the pad below 4.5 V. Every amp of a strike flows as forward diode current or MOS channel current,
+so no junction is taken into breakdown. The kit's compact models have no avalanche or snapback, and a design that
+relied on either could not be simulated truthfully.
+
+The macro is built from five blocks:
+
+- primary dual diodes from the drains of gate-tied-off sg13_hv PMOS (DP, pad to VDD) and NMOS (DN, VSS to pad);
+- a 60 ohm rppd series resistor (Rs) with secondary sg13_lv diodes (DSP, DSN) at the receiver gate;
+- an RC-triggered timer of rhigh and cap_cmim (edge detector, hold node and trip);
+- a three-stage sg13_hv driver whose first stage is a NOR with the test-mode input;
+- a fingered sg13_hv rail clamp NMOS of 15000 um.
+
+The test-mode pin TM has its own primaries, secondaries and a pull-down, because a strike can land on it too.
+
+## Ports
+
+| Port | Direction | Function | Normal level |
+|---|---|---|---|
+| PAD | inout | bond pad and photodiode cathode | 0.6 V, set by the receiver |
+| RXIN | output | receiver gate, behind Rs | follows PAD |
+| VDD | supply | receiver rail, clamped during a strike | 1.08 to 1.32 V |
+| VSS | ground | receiver ground and clamp source | 0 V |
+| TM | input | test mode, active high, internal 1 Mohm pull-down | 0 V, or VDD in test mode |
+
+The macro works from -20 to 85 C and has no trim.
+
+## Operation
+
+**Normal operation.** With the part powered and TM low, the driver holds the clamp gate at VSS and the macro draws
+0.64 nA from the rail. The edge detector follows a supply ramp of 10 us with a lag of tens of millivolts and never
+sets the hold node, so the clamp passes at most 0.046 mA during power-up. A 100 mV supply step of 1 ns lifts the
+clamp gate by at most 0.071 V. The primaries stay reverse biased with the pad at 0.6 V and load it with about
+1.9 pF (see the limitations).
+
+**During a strike.** A strike on the pad is steered by a primary into a rail. In PS and ND mode it goes through the
+rail clamp to the grounded pin. In NS and PD mode it goes straight into the grounded rail through DN or DP. The
+edge detector (RE, CE, 0.3 us) sees the fast rail edge, MSET sets the hold node, MHN pulls TRIG low and the driver
+turns the clamp on. The clamp carries half the strike current 1.9 ns after the zap edge starts. The hold node (RH,
+CH) keeps the clamp on for at least 1.3 us, longer than the 150 ns decay of an HBM strike. The rail peaks at
+1.67 V at 2 kV (slow_hot), and the secondaries drop at most 1.03 V, so the receiver gate stays below 2.7 V.
+
+**Test mode.** With TM high the NOR stage holds the clamp gate low, so that a tester can screen the pin and rail
+leakage for ESD damage. At 1.32 V and 85 C the macro draws at most 0.13 uA from the rail and the pad leaks at most
+5.1 nA at 0.6 V. TM reaches the NOR through RTI and CTI with a time constant of about 4.5 us. TM is pulled down by
+RTM, so an unpowered part, or one whose TM floats, is protected. The HBM benches leave TM floating.
+
+**Sustained overvoltage.** A supply held above 1.32 V by a source stiff enough to pass the clamp's current is
+treated as a strike that does not end. With the rail driven at 2.5 V through 10 ohm the clamp releases after its
+first hold, the rail jumps, the edge detector takes the jump for a new strike and the clamp turns on again. From
+then on the clamp runs as a relaxation oscillator that keeps the rail below 2.0 V. When the drive returns to the
+supply, the clamp lets go (`make overdrive`; periods and currents in the design notes).
+
+## Results
+
+Every figure below comes from `signoff run signoff/brunt.toml` (CI) unless the run column says otherwise. The
+primaries, the TM input, the clamp, the timer and the driver are drawn and simulated as extracted netlists
+(capacitance only) with their drawn path resistance added in the top cell. The secondary stage and the receiver are
+not drawn and stay schematic. The pad's figure is taken at the bond pad against the die node of the grounded rail.
+Besides the five locked corners the configuration runs every row at a sixth, fast transistors with fast passives
+at -20 C (fast_cold_fastpass), where the hold once missed its row.
+
+| Row | Limit | Worst figure | Corner | Netlist | Status |
+|---|---|---|---|---|---|
+| hbm gate, 2 kV, four modes | 3.0 V | 2.62 V (PS) | slow_hot | extracted | met |
+| hbm pad peak, 2 kV, four modes | 4.5 V | 4.29 V (ND) | slow_hot | extracted | met |
+| main_typical, 2 kV PS gate | 3.0 V | 2.50 V | typical | extracted | met |
+| main_corners, 2 kV PS gate | 3.0 V | 2.62 V | slow_hot | extracted | met |
+| added_cap, 0.6 V and 1 GHz | 300 fF | 1925 fF | typical | extracted | missed, out of reach after three attempts |
+| ramp_clamp, 10 us ramp to 1.32 V | 1 mA | 0.046 mA | slow | extracted | met |
+| ramp_clamp_mismatch, 20 samples | 1 mA | 0.040 mA | fast_cold | extracted | met |
+| step_gate, 100 mV step of 1 ns | 0.3 V | 0.071 V | slow | extracted | met |
+| hold_time, 2.5 V through 10 ohm | 1 us | 1.30 us | fast_cold_fastpass | extracted | met |
+| noise_ratio, 1 GHz | 1.8 | 3.79 | typical | extracted | missed, out of reach after three attempts |
+| testmode_rail, 1.32 V, 85 C | 3 uA | 0.13 uA | fast_cold | extracted | met |
+| testmode_pad, 1.32 V, 85 C | 20 nA | 5.1 nA | fast_cold | extracted | met |
+| quiescent | 200 nA | 0.64 nA | typical | extracted | met |
+| tia_stability | 45 deg | 95.4 deg | typical | extracted | met |
+| tia_startup | 1 us | 0 us | all | extracted | met |
+| model_agreement, 2 kV PS pad | 10% | 1.46% | fast_cold | model against extracted | met |
+| 4 kV gate (stretch) | 3.3 V | 3.10 V (PS) | slow_hot | extracted | met, gates nothing |
+| added capacitance (stretch) | 200 fF | 1925 fF | typical | extracted | missed, gates nothing |
+
+The pad rows leave 0.21 V of margin and the gate rows 0.38 V. At 4 kV the pad reaches 6.5 V, so a primary junction
+and its hv oxide then see more than the 5 V that we allow, although the gate stays within the 3.3 V stretch limit.
+
+The project adds its own rows for strikes on TM, with the pad floating, at every corner, and a mismatch run of the
+hold:
+
+| Row | Limit | Worst figure | Corner | Netlist | Status |
+|---|---|---|---|---|---|
+| hold_time_mismatch, 8 samples | 1 us | 1.87 us | slow_hot | extracted | met |
+| tm_ps_gate, TMI from either rail | 3.0 V | 1.65 V | slow_hot | extracted | met |
+| tm_ps_junction | 5.0 V | 4.20 V | slow_hot | extracted | met |
+| tm_nd_gate, TMI from either rail | 3.0 V | 1.78 V | slow_hot | extracted | met |
+| tm_nd_junction | 5.0 V | 4.18 V | slow_hot | extracted | met |
+
+## Curves
+
+The worst strikes at 2 kV are PS for the gate and ND for the pad, both at slow_hot (`make plots`, which runs
+`make hbm`; drawn cells extracted):
+
+| PS, slow_hot: gate 2.62 V, pad 4.18 V | ND, slow_hot: gate 2.59 V, pad 4.29 V |
+|---|---|
+| ![](img/hbm_ps_slow_hot_2kv.png) | ![](img/hbm_nd_slow_hot_2kv.png) |
+
+The clamp with its trigger under 100 ns TLP pulses at typical, averaged from 5 to 15 ns (early) and from 70 to
+90 ns (late) after the pulse reaches it (`make plots`, which runs `make tlp DEV=clamp WINDOW=early`). The clamp
+holds the rail at 1.31 V at 1 A and 1.63 V at 2 A in both windows, with 0.30 ohm of slope. The windows differ only
+below 0.3 A, where the early window still sees the gate rising. The primary DP drops 2.01 V at 1 A and 3.09 V at
+2 A (late window, `make tlp DEV=primary WINDOW=late`).
+
+![TLP of the clamp](img/tlp_clamp.png)
+
+The pad capacitance at 1 GHz against the pad's bias, with and without the macro, at typical (`make plots`). The
+receiver's own loop is active only within about 50 mV of its 0.6 V operating point, where the receiver alone shows
+a negative capacitance of -309 fF. The row's figure at 0.6 V is therefore 1925 fF, while the macro adds between
+1.66 and 1.84 pF at the other biases.
+
+![Pad capacitance against bias](img/pad_cap_bias.png)
+
+The receiver's input-referred noise current density against frequency, with and without the macro, at typical
+(`make plots`). At 1 GHz it is 40.8 against 10.8 pA/rtHz, a ratio of 3.79. The ratio is 1.45 at 100 MHz and
+passes the 1.8 limit near 150 MHz.
+
+![Noise against frequency](img/noise_freq.png)
+
+## Verilog-A model
+
+model/brunt.va is a behavioural model of the whole macro with the ports of the transistor macro, built with
+OpenVAF and loaded into ngspice as an OSDI device. It is continuous-time throughout: the timer's states are RC
+nodes and its trip is a smooth step, so it needs none of the operators that OpenVAF cannot run.
+
+| Part | Equations | Fitted from |
+|---|---|---|
+| DP, DN, DSP, DSN, clamp drain junction | ideal diode with ideality n, high injection above ikf and series resistance, plus drawn metal | DC sweeps of brunt_primary, brunt_secondary and brunt_clamp |
+| reverse leakage | saturation current isr of each diode | DC point at mid-supply |
+| pad and rail capacitance | depletion charge cj0, vj and m | AC of brunt_primary (1 GHz) and of the macro's rail (10 MHz) |
+| Rs | linear resistor | DC sweep of brunt_secondary |
+| clamp channel | smooth square law with mobility and velocity saturation | DC grid of brunt_clamp, gate and drain 0.4 to 3 V |
+| edge detector, hold node, trip | first-order RC states, MSET and MHN as smooth square laws | transient of brunt_timer after a strike and on a ramp |
+| driver and clamp gate | smooth NOR threshold, first-order drive and drain coupling | transient of timer, driver and clamp under a 1.3 A strike |
+| TM input | RTM pull-down and the RTI, CTI lag | transient of brunt_tmin |
+
+The bench `model` (a command of `signoff/brunt.toml`) fits every parameter with numpy and scipy from these block
+runs at the corner being judged, writes the model card, and runs the 2 kV PS strike once on the model and once on
+the transistors. Each stage of the timer is fitted on the recorded waveforms of its own inputs. Nothing is cached
+between corners or runs.
+
+| Corner | Pad, model | Pad, transistors | Error | Gate, model | Gate, transistors |
+|---|---|---|---|---|---|
+| typical | 3.93 V | 3.96 V | 0.73% | 2.48 V | 2.50 V |
+| slow | 4.09 V | 4.08 V | 0.19% | 2.63 V | 2.59 V |
+| fast | 3.83 V | 3.86 V | 0.85% | 2.39 V | 2.40 V |
+| slow_hot | 4.20 V | 4.18 V | 0.51% | 2.61 V | 2.62 V |
+| fast_cold | 3.68 V | 3.73 V | 1.46% | 2.37 V | 2.38 V |
+| fast_cold_fastpass | 3.68 V | 3.73 V | 1.31% | 2.38 V | 2.37 V |
+
+All figures of this table come from `signoff run` (bench model, 2 kV PS, drawn cells extracted).
+
+`make sweep` refits the model at typical, slow_hot and fast and runs 0.5 to 8 kV in the four modes. No point failed
+to converge. The gate crosses 3.0 V between 4 and 5 kV in PS and ND (3 and 4 kV at slow_hot), and the pad crosses
+4.5 V between 2 and 3 kV in PS and ND and between 4 and 5 kV in NS and PD. NS and PD keep the gate near 1 V,
+because the secondaries then conduct into the grounded rail.
+
+| Mode | Gate at 2 kV | Pad at 2 kV | Gate at 4 kV | Pad at 4 kV | Gate at 8 kV | Pad at 8 kV |
+|---|---|---|---|---|---|---|
+| PS | 2.61 V | 4.20 V | 3.14 V | 6.34 V | 3.98 V | 10.36 V |
+| NS | 0.90 V | 2.66 V | 0.95 V | 4.36 V | 1.03 V | 7.69 V |
+| PD | 0.97 V | 2.58 V | 1.03 V | 4.25 V | 1.13 V | 7.52 V |
+| ND | 2.56 V | 4.28 V | 3.06 V | 6.45 V | 3.89 V | 10.53 V |
+
+The table is the slow_hot part of `make sweep`, the worst of the three corners. Against the transistors at
+slow_hot the model gives the 2 kV PS pad within 0.5% and the ND pad within 0.3%, and the 4 kV PS gate 0.04 V high.
+
+![HBM sweep on the model](img/model_sweep.png)
+
+## Layout
+
+| Cell | Size | Extracted devices |
+|---|---|---|
+| brunt_primary | 176 x 114 um | 206 hv fingers of 20 um |
+| brunt_tmin | 179 x 173 um | 222 hv fingers, 2 rhigh, 1 cap_cmim |
+| brunt_clamp | 118 x 243 um | 750 hv fingers of 20 um, 18 cap_cmim |
+| brunt_timer | 120 x 59 um | 6 hv fingers, 3 rhigh, 3 cap_cmim |
+| brunt_driver | 50 x 36 um | 45 hv fingers |
+
+| brunt_primary | brunt_tmin | brunt_clamp | brunt_timer | brunt_driver |
+|---|---|---|---|---|
+| ![](img/brunt_primary_layout.png) | ![](img/brunt_tmin_layout.png) | ![](img/brunt_clamp_layout.png) | ![](img/brunt_timer_layout.png) | ![](img/brunt_driver_layout.png) |
+
+The secondary stage is not drawn, and the straps between the drawn cells are estimated (the README's section on drawn cells).
+
+## Limitations
+
+**What the kit's models cannot show.**
+
+- The models have no avalanche, snapback or self-heating. BRUNT keeps every junction forward biased or below 5 V at
+  2 kV, so none of them is needed there, but no bench shows what a junction does beyond that, and the 4 kV and
+  8 kV figures assume that nothing breaks down or heats.
+- The PSP junction model turns linear above IMAX for each device instance (2.0 mA hv NMOS, 2.45 mA hv PMOS, 1.5 mA
+  lv NMOS). The secondaries are split into instances that stay near that current at 2 kV, and above it their
+  drop is the model's straight line, not silicon's.
+- The hv model cards put the bulk network in series with every drain junction. The primaries therefore pass
+  current in proportion to their width and capacitance, which sets the capacitance and noise rows below.
+- Extraction keeps capacitance only. The discharge path's metal resistance is computed from the drawn layers by
+  the layout scripts, and the straps between the drawn cells are estimates.
+
+**Rows out of reach.** Three recorded attempts at the trade between the pad row and the capacitance row are in
+the design notes:
+
+| Attempt | Design | added_cap | noise_ratio | Pad peak | Netlist |
+|---|---|---|---|---|---|
+| 1 | single-finger units, 2.5 and 2.3 mm, 10000 um clamp | 2854 fF | 5.21 | 4.23 V | schematic |
+| 2 | shared-drain units, 3.1 and 2.8 mm, 10000 um clamp | 2451 fF | 4.60 | 4.26 V | schematic |
+| 3 (kept) | shared-drain units, 2.2 and 2.0 mm, 15000 um clamp | 1925 fF | 3.79 | 4.29 V | extracted |
+
+The pad row leaves the primaries about 2.2 V at 1.33 A, and through the hv bulk network that costs about 2 pF of
+junction. Even a clamp that held the rail at 0 V would leave the primaries only 4.3 V, about twice the current
+per fF that they have now, and about 1 pF. The series resistor's and the receiver's noise scale with the pad
+admittance that the primaries set, so the noise row follows the capacitance row. Both stay printed as unmet with
+their best figures (1925 fF and 3.79).
+
+**The model.** The model covers the pad's strikes and the rail. It leaves out the TM pin's primaries and
+secondaries (a strike on TM is not modelled), the secondaries' capacitance (about 23 fF at the pad), diffusion
+charge and temperature dependence, so it is valid only at the corner it was fitted at. The rail capacitance is
+fitted above 0.9 V, where the driver holds the clamp gate, and is about twice the true value below it. The model
+is not a noise model.
+
+**Sustained overvoltage.** The clamp treats a supply held above its rating as a strike that goes on, and holds the
+rail near 1 V to 2 V while the source can pass its current (see operation). The clamp is not rated for that current
+beyond a strike's duration: its metal is sized for the heating of an HBM pulse, not for DC.
