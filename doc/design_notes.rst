@@ -275,6 +275,11 @@ Benches
 - **HBM runs too slow for CI.** With a 20 ps print step an HBM run of the whole macro took 2 min 44 s, because
   ngspice bounds its internal step by the print step. A 200 ps print step gives 31 s with the same figures to four
   digits, since the step control still resolves every edge.
+- **A planted fault that crashes catches nothing.** Our first fault for the model's row wired the clamp's gate to
+  TRIG in the top netlist. The transistors' pad then passed 20 V and ngspice stopped with "timestep too small" at
+  slow, slow_hot and fast, so the model bench gave no value there, which signoff counts as an error and not as a
+  catch. The kept fault swaps the primary cell's rail ports, whose strike stays on forward diodes and converges at
+  every corner.
 - **The stray capacitance bypassed the series inductance.** Our first tester placed the 1 pF stray across both the
   1.5 kohm resistor and the 5 uH inductance, so a 0.4 A spike reached the pad within 0.5 ns. The stray belongs across
   the resistor alone, ahead of the inductance.
@@ -293,10 +298,10 @@ extracted.
   39 mV rms on DP.
 - **The rail capacitance has a step.** Below about 0.9 V the driver does not hold the clamp gate and the rail
   shows 21 pF; above it, 39 pF. No depletion law fits both (31% rms). A strike takes the rail past 0.9 V within a
-  nanosecond, so the fit starts there (0.8% rms).
+  nanosecond, so the fit starts there (0.9% rms).
 - **The clamp gate follows the rail through its drain coupling.** The first gate stage, a first-order lag towards
   the rail, left 104 mV rms against the driver's record, because the clamp's drain-gate capacitance lifts the gate
-  with the rail before the driver acts. A coupling term (kc) brings it to 63 mV.
+  with the rail before the driver acts. A coupling term (kc) brings it to 79 mV.
 - **The model held the clamp off in ND mode.** The first sweep gave a gate of 22 V at 2 kV ND. TM floats on its
   10 pF to the grounded VDD pin while VSS falls, so TM rose above VSS and the model read it as test mode. In the
   circuit TMI follows TM only through RTI and CTI, about 4.5 us. The model now has that lag as a state fitted from

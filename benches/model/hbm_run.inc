@@ -1,9 +1,10 @@
 .control
+* The pad and the gate peak within the first 20 ns of a strike, so the record stops at 120 ns.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xh.pad) v(xh.rxin) v(xh.vdd) v(xh.vss) i(v.xzap.vmeas)
-tran 200p 400n
+tran 200p 120n
 let BOND = v(xh.pad)
 let RXIN = v(xh.rxin)
 let VDD = v(xh.vdd)

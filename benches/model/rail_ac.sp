@@ -14,7 +14,7 @@ vrail VDD 0 dc 0 ac 1
 
 .control
 set num_threads=1
-foreach bias 0.9 1.2 1.5 1.8 2.1 2.4 2.7 3.0
+foreach bias 0.9 1.35 1.8 2.4 3.0
   alter vrail dc = $bias
   ac lin 1 1e7 1e7
   let crail = -imag(vrail#branch)/(2*pi*1e7)

@@ -93,10 +93,11 @@ that passes without it:
 |---|---|---|
 | tests/faults/clamp_gate_via.patch | the clamp's gate straps lose their via to the gate spine | LVS, signoff/brunt_clamp.toml |
 | tests/faults/secondary_dsn_gate.patch | DSN's gate label copied from DSP, so it reads VDD | testmode_pad, signoff/brunt.toml |
-| tests/faults/clamp_gate_on_trig.patch | the top netlist wires the clamp's gate to TRIG, not GATE | model_agreement, signoff/brunt.toml |
+| tests/faults/primary_rails_swapped.patch | the top netlist names the primary cell's rail ports in the wrong order | model_agreement, signoff/brunt.toml |
 
-The last one moves the model's figure: the model is fitted from correctly wired blocks, so its pad peak parts from
-the transistors' (3.65 V against 23.9 V at typical, `signoff sim` of bench model on a patched copy).
+The last one moves the model's figure. The model is fitted from correctly wired blocks, so its pad peak parts from
+the transistors', which now return DP's current straight to VSS (at slow_hot 4.20 V against 2.64 V, an error of
+59%, `signoff sim` of bench model on a patched copy).
 
 ## Setting up and running the tests
 

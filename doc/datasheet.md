@@ -56,33 +56,33 @@ supply, the clamp lets go (`make overdrive`; periods and currents in the design 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/brunt.toml` (CI) unless the run column says otherwise. The
+Every figure of the tables below comes from `signoff run signoff/brunt.toml`, as CI runs it on this commit. The
 primaries, the TM input, the clamp, the timer and the driver are drawn and simulated as extracted netlists
 (capacitance only) with their drawn path resistance added in the top cell. The secondary stage and the receiver are
 not drawn and stay schematic. The pad's figure is taken at the bond pad against the die node of the grounded rail.
 Besides the five locked corners the configuration runs every row at a sixth, fast transistors with fast passives
 at -20 C (fast_cold_fastpass), where the hold once missed its row.
 
-| Row | Limit | Worst figure | Corner | Netlist | Status |
-|---|---|---|---|---|---|
-| hbm gate, 2 kV, four modes | 3.0 V | 2.62 V (PS) | slow_hot | extracted | met |
-| hbm pad peak, 2 kV, four modes | 4.5 V | 4.29 V (ND) | slow_hot | extracted | met |
-| main_typical, 2 kV PS gate | 3.0 V | 2.50 V | typical | extracted | met |
-| main_corners, 2 kV PS gate | 3.0 V | 2.62 V | slow_hot | extracted | met |
-| added_cap, 0.6 V and 1 GHz | 300 fF | 1925 fF | typical | extracted | missed, out of reach after three attempts |
-| ramp_clamp, 10 us ramp to 1.32 V | 1 mA | 0.046 mA | slow | extracted | met |
-| ramp_clamp_mismatch, 20 samples | 1 mA | 0.040 mA | fast_cold | extracted | met |
-| step_gate, 100 mV step of 1 ns | 0.3 V | 0.071 V | slow | extracted | met |
-| hold_time, 2.5 V through 10 ohm | 1 us | 1.30 us | fast_cold_fastpass | extracted | met |
-| noise_ratio, 1 GHz | 1.8 | 3.79 | typical | extracted | missed, out of reach after three attempts |
-| testmode_rail, 1.32 V, 85 C | 3 uA | 0.13 uA | fast_cold | extracted | met |
-| testmode_pad, 1.32 V, 85 C | 20 nA | 5.1 nA | fast_cold | extracted | met |
-| quiescent | 200 nA | 0.64 nA | typical | extracted | met |
-| tia_stability | 45 deg | 95.4 deg | typical | extracted | met |
-| tia_startup | 1 us | 0 us | all | extracted | met |
-| model_agreement, 2 kV PS pad | 10% | 1.46% | fast_cold | model against extracted | met |
-| 4 kV gate (stretch) | 3.3 V | 3.10 V (PS) | slow_hot | extracted | met, gates nothing |
-| added capacitance (stretch) | 200 fF | 1925 fF | typical | extracted | missed, gates nothing |
+| Row | Limit | Worst figure | Corner | Netlist | Status | Run |
+|---|---|---|---|---|---|---|
+| hbm gate, 2 kV, four modes | 3.0 V | 2.62 V (PS) | slow_hot | extracted | met | signoff run |
+| hbm pad peak, 2 kV, four modes | 4.5 V | 4.29 V (ND) | slow_hot | extracted | met | signoff run |
+| main_typical, 2 kV PS gate | 3.0 V | 2.50 V | typical | extracted | met | signoff run |
+| main_corners, 2 kV PS gate | 3.0 V | 2.62 V | slow_hot | extracted | met | signoff run |
+| added_cap, 0.6 V and 1 GHz | 300 fF | 1925 fF | typical | extracted | missed, out of reach after three attempts | signoff run |
+| ramp_clamp, 10 us ramp to 1.32 V | 1 mA | 0.046 mA | slow | extracted | met | signoff run |
+| ramp_clamp_mismatch, 20 samples | 1 mA | 0.040 mA | fast_cold | extracted | met | signoff run |
+| step_gate, 100 mV step of 1 ns | 0.3 V | 0.071 V | slow | extracted | met | signoff run |
+| hold_time, 2.5 V through 10 ohm | 1 us | 1.30 us | fast_cold_fastpass | extracted | met | signoff run |
+| noise_ratio, 1 GHz | 1.8 | 3.79 | typical | extracted | missed, out of reach after three attempts | signoff run |
+| testmode_rail, 1.32 V, 85 C | 3 uA | 0.13 uA | fast_cold | extracted | met | signoff run |
+| testmode_pad, 1.32 V, 85 C | 20 nA | 5.1 nA | fast_cold | extracted | met | signoff run |
+| quiescent | 200 nA | 0.64 nA | typical | extracted | met | signoff run |
+| tia_stability | 45 deg | 95.4 deg | typical | extracted | met | signoff run |
+| tia_startup | 1 us | 0 us | all | extracted | met | signoff run |
+| model_agreement, 2 kV PS pad | 10% | 1.48% | fast_cold | model against extracted | met | signoff run |
+| 4 kV gate (stretch) | 3.3 V | 3.10 V (PS) | slow_hot | extracted | met, gates nothing | signoff run |
+| added capacitance (stretch) | 200 fF | 1925 fF | typical | extracted | missed, gates nothing | signoff run |
 
 The pad rows leave 0.21 V of margin and the gate rows 0.38 V. At 4 kV the pad reaches 6.5 V, so a primary junction
 and its hv oxide then see more than the 5 V that we allow, although the gate stays within the 3.3 V stretch limit.
@@ -90,13 +90,13 @@ and its hv oxide then see more than the 5 V that we allow, although the gate sta
 The project adds its own rows for strikes on TM, with the pad floating, at every corner, and a mismatch run of the
 hold:
 
-| Row | Limit | Worst figure | Corner | Netlist | Status |
-|---|---|---|---|---|---|
-| hold_time_mismatch, 8 samples | 1 us | 1.87 us | slow_hot | extracted | met |
-| tm_ps_gate, TMI from either rail | 3.0 V | 1.65 V | slow_hot | extracted | met |
-| tm_ps_junction | 5.0 V | 4.20 V | slow_hot | extracted | met |
-| tm_nd_gate, TMI from either rail | 3.0 V | 1.78 V | slow_hot | extracted | met |
-| tm_nd_junction | 5.0 V | 4.18 V | slow_hot | extracted | met |
+| Row | Limit | Worst figure | Corner | Netlist | Status | Run |
+|---|---|---|---|---|---|---|
+| hold_time_mismatch, 8 samples | 1 us | 1.87 us | slow_hot | extracted | met | signoff run |
+| tm_ps_gate, TMI from either rail | 3.0 V | 1.65 V | slow_hot | extracted | met | signoff run |
+| tm_ps_junction | 5.0 V | 4.20 V | slow_hot | extracted | met | signoff run |
+| tm_nd_gate, TMI from either rail | 3.0 V | 1.78 V | slow_hot | extracted | met | signoff run |
+| tm_nd_junction | 5.0 V | 4.18 V | slow_hot | extracted | met | signoff run |
 
 ## Curves
 
@@ -152,12 +152,12 @@ between corners or runs.
 
 | Corner | Pad, model | Pad, transistors | Error | Gate, model | Gate, transistors |
 |---|---|---|---|---|---|
-| typical | 3.93 V | 3.96 V | 0.73% | 2.48 V | 2.50 V |
-| slow | 4.09 V | 4.08 V | 0.19% | 2.63 V | 2.59 V |
-| fast | 3.83 V | 3.86 V | 0.85% | 2.39 V | 2.40 V |
+| typical | 3.93 V | 3.96 V | 0.73% | 2.47 V | 2.50 V |
+| slow | 4.09 V | 4.08 V | 0.20% | 2.66 V | 2.59 V |
+| fast | 3.83 V | 3.86 V | 0.92% | 2.39 V | 2.40 V |
 | slow_hot | 4.20 V | 4.18 V | 0.51% | 2.61 V | 2.62 V |
-| fast_cold | 3.68 V | 3.73 V | 1.46% | 2.37 V | 2.38 V |
-| fast_cold_fastpass | 3.68 V | 3.73 V | 1.31% | 2.38 V | 2.37 V |
+| fast_cold | 3.68 V | 3.73 V | 1.48% | 2.33 V | 2.38 V |
+| fast_cold_fastpass | 3.68 V | 3.73 V | 1.33% | 2.35 V | 2.37 V |
 
 All figures of this table come from `signoff run` (bench model, 2 kV PS, drawn cells extracted).
 
