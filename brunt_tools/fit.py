@@ -205,66 +205,53 @@ def gate_wave(time, rail, trig, dr_k, dr_s, tg, kc, initial):
     return _replay(time, derivative, initial)
 
 
-def _fit_log(residual, start, lower, upper, what):
-    result = least_squares(residual, np.log(start), bounds=(np.log(lower), np.log(upper)))
-    return np.exp(_converged(result, what)), result
+def _fit_wave(target, wave, start, lower, upper, x_scale, what, swing=None):
+    """Parameters whose replayed wave best follows the recorded target, and the rms error in mV.
+
+    The residual is taken as a share of swing, by default the target's own.
+    """
+    scale = max(np.ptp(target if swing is None else swing), 1e-3)
+    result = least_squares(lambda p: (wave(p) - target) / scale, start, bounds=(lower, upper), x_scale=x_scale)
+    return _converged(result, what), float(1e3 * scale * np.sqrt(np.mean(result.fun ** 2)))
 
 
 def fit_detector(time, rail, det):
     time, rail, det = _record(time, rail, det)
-    scale = max(np.ptp(rail), 1e-3)
-    values, result = _fit_log(lambda p: (detector_wave(time, rail, np.exp(p[0])) - det) / scale,
-                              [1e-7], [1e-10], [1e-3], "edge detector")
-    return {"te": float(values[0]), "rms_mv": float(1e3 * scale * np.sqrt(np.mean(result.fun ** 2)))}
+    (log_te,), rms = _fit_wave(det, lambda p: detector_wave(time, rail, np.exp(p[0])),
+                               [np.log(1e-7)], [np.log(1e-10)], [np.log(1e-3)], [1.0], "edge detector", rail)
+    return {"te": float(np.exp(log_te)), "rms_mv": rms}
 
 
 def fit_hold(time, rail, det, hold, set_vs=0.3):
     """MSET's slew into the hold node (k, threshold) and the hold node's decay time."""
     time, rail, det, hold = _record(time, rail, det, hold)
-    scale = max(np.ptp(hold), 1e-3)
-
-    def residual(p):
-        wave = hold_wave(time, rail, det, np.exp(p[0]), p[1], np.exp(p[2]), set_vs, hold[0])
-        return (wave - hold) / scale
-
-    result = least_squares(residual, [np.log(1e9), 0.6, np.log(5e-6)],
-                           bounds=([np.log(1e5), 0.0, np.log(1e-8)], [np.log(1e14), 1.5, np.log(1e-3)]),
-                           x_scale=[1.0, 0.1, 1.0])
-    log_k, vt, log_th = _converged(result, "hold node")
+    (log_k, vt, log_th), rms = _fit_wave(
+        hold, lambda p: hold_wave(time, rail, det, np.exp(p[0]), p[1], np.exp(p[2]), set_vs, hold[0]),
+        [np.log(1e9), 0.6, np.log(5e-6)], [np.log(1e5), 0.0, np.log(1e-8)], [np.log(1e14), 1.5, np.log(1e-3)],
+        [1.0, 0.1, 1.0], "hold node")
     return {"set_k": float(np.exp(log_k)), "set_vt": float(vt), "th": float(np.exp(log_th)), "set_vs": set_vs,
-            "rms_mv": float(1e3 * scale * np.sqrt(np.mean(result.fun ** 2)))}
+            "rms_mv": rms}
 
 
 def fit_trip(time, rail, hold, trig):
     """TRIG's pull-up time and MHN's slew (k, threshold)."""
     time, rail, hold, trig = _record(time, rail, hold, trig)
-    scale = max(np.ptp(trig), 1e-3)
-
-    def residual(p):
-        return (trip_wave(time, rail, hold, np.exp(p[0]), np.exp(p[1]), p[2], trig[0]) - trig) / scale
-
-    result = least_squares(residual, [np.log(1e-7), np.log(1e9), 0.6],
-                           bounds=([np.log(1e-10), np.log(1e4), 0.0], [np.log(1e-3), np.log(1e14), 1.5]),
-                           x_scale=[1.0, 1.0, 0.1])
-    log_t, log_k, vt = _converged(result, "trip")
-    return {"tr_t": float(np.exp(log_t)), "tr_k": float(np.exp(log_k)), "tr_vt": float(vt),
-            "rms_mv": float(1e3 * scale * np.sqrt(np.mean(result.fun ** 2)))}
+    (log_t, log_k, vt), rms = _fit_wave(
+        trig, lambda p: trip_wave(time, rail, hold, np.exp(p[0]), np.exp(p[1]), p[2], trig[0]),
+        [np.log(1e-7), np.log(1e9), 0.6], [np.log(1e-10), np.log(1e4), 0.0], [np.log(1e-3), np.log(1e14), 1.5],
+        [1.0, 1.0, 0.1], "trip")
+    return {"tr_t": float(np.exp(log_t)), "tr_k": float(np.exp(log_k)), "tr_vt": float(vt), "rms_mv": rms}
 
 
 def fit_gate(time, rail, trig, gate):
     """The driver's threshold (a share of the rail), its softness and its time constant into the clamp gate."""
     time, rail, trig, gate = _record(time, rail, trig, gate)
-    scale = max(np.ptp(gate), 1e-3)
-
-    def residual(p):
-        return (gate_wave(time, rail, trig, p[0], np.exp(p[1]), np.exp(p[2]), p[3], gate[0]) - gate) / scale
-
-    result = least_squares(residual, [0.5, np.log(0.05), np.log(1e-9), 0.5],
-                           bounds=([0.05, np.log(1e-3), np.log(1e-12), 0.0], [0.95, np.log(1.0), np.log(1e-6), 20.0]),
-                           x_scale=[0.1, 1.0, 1.0, 0.1])
-    share, log_s, log_t, coupling = _converged(result, "driver")
+    (share, log_s, log_t, coupling), rms = _fit_wave(
+        gate, lambda p: gate_wave(time, rail, trig, p[0], np.exp(p[1]), np.exp(p[2]), p[3], gate[0]),
+        [0.5, np.log(0.05), np.log(1e-9), 0.5], [0.05, np.log(1e-3), np.log(1e-12), 0.0],
+        [0.95, np.log(1.0), np.log(1e-6), 20.0], [0.1, 1.0, 1.0, 0.1], "driver")
     return {"dr_k": float(share), "dr_s": float(np.exp(log_s)), "tg": float(np.exp(log_t)), "kc": float(coupling),
-            "rms_mv": float(1e3 * scale * np.sqrt(np.mean(result.fun ** 2)))}
+            "rms_mv": rms}
 
 
 # PEAK AGREEMENT

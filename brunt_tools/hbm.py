@@ -17,6 +17,38 @@ def corners():
         return [corner["name"] for corner in tomllib.load(handle)["corner"]]
 
 
+def arguments(argv, parse, usage):
+    """The three make arguments checked by parse, and None; or None and the exit status, 0 after --check."""
+    check_only = argv[:1] == ["--check"]
+    if check_only:
+        argv = argv[1:]
+    if len(argv) != 3:
+        print(usage, file=sys.stderr)
+        return None, 2
+    try:
+        values = parse(*argv)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return None, 2
+    return values, (0 if check_only else None)
+
+
+def simulate(bench, corner, out=None, options=()):
+    """signoff sim of one bench at one corner, into out or signoff's own folder; its exit status."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *options]
+    if out:
+        command += ["--out", out]
+    return subprocess.run(command).returncode
+
+
+def one_record(runs, bench, corner, name):
+    """The one file called name among the runs of a bench at a corner."""
+    found = glob.glob(os.path.join(runs, "spec", bench, f"{corner}*", name))
+    if len(found) != 1:
+        raise WaveformError(f"expected one {name} of {bench} at {corner} under {runs}, found {len(found)}")
+    return found[0]
+
+
 def parse(mode, corner, kv):
     """Check the make arguments before anything is run or written."""
     mode = mode.lower()
@@ -62,31 +94,19 @@ def plot(waves, figures, title, path):
 
 
 def main(argv):
-    check_only = argv[:1] == ["--check"]
-    if check_only:
-        argv = argv[1:]
-    if len(argv) != 3:
-        print("usage: python3 -m brunt_tools.hbm [--check] MODE CORNER KV", file=sys.stderr)
-        return 2
-    try:
-        mode, corner, kv = parse(*argv)
-    except ValueError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    if check_only:
-        return 0
+    values, status = arguments(argv, parse, "usage: python3 -m brunt_tools.hbm [--check] MODE CORNER KV")
+    if status is not None:
+        return status
+    mode, corner, kv = values
 
     bench = f"hbm_{mode}"
-    run = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"kv={kv}"])
-    if run.returncode != 0:
-        return run.returncode
-    found = glob.glob(f"build/signoff/brunt.sim.{bench}/spec/{bench}/{corner}*/hbm.txt")
-    if len(found) != 1:
-        print(f"error: expected one record of {bench} at {corner}, found {len(found)}", file=sys.stderr)
-        return 1
+    status = simulate(bench, corner, options=["--at", f"kv={kv}"])
+    if status != 0:
+        return status
     try:
-        waves = read_wrdata(found[0], HBM_COLUMNS)
-        count = secondary_instances(os.path.join(os.path.dirname(found[0]), "cells.spice"))
+        record = one_record(f"build/signoff/brunt.sim.{bench}", bench, corner, "hbm.txt")
+        waves = read_wrdata(record, HBM_COLUMNS)
+        count = secondary_instances(os.path.join(os.path.dirname(record), "cells.spice"))
         figures = measure.hbm_figures(waves, mode, count)
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -103,6 +103,13 @@ def diode_params(prefix, fitted):
     return {f"{prefix}_{name}": fitted[name] for name in ("is", "n", "ikf", "rs", "isr")}
 
 
+def leakages(log, env, vt):
+    """Reverse saturation currents of the diode into VDD and the diode out of VSS, from a point at mid-supply."""
+    half, into_vdd, out_of_vss = echoed(log, "leak", 3)[0]
+    return (fit.leakage_saturation(float(env["SIGNOFF_VDD"]) - half, into_vdd, vt),
+            fit.leakage_saturation(half, out_of_vss, vt))
+
+
 def fit_blocks(env, folder):
     vt = fit.thermal_voltage(float(env["SIGNOFF_TEMP"]))
     params, quality = {}, {}
@@ -119,13 +126,11 @@ def fit_blocks(env, folder):
     dp = fit.fit_diode(waves["time"], waves["IDP"], vt)
     waves = read_wrdata(os.path.join(where, "dn.txt"), ["IDN"])
     dn = fit.fit_diode(-waves["time"], waves["IDN"], vt)
-    half, leak_dp, leak_dn = echoed(log, "leak", 3)[0]
-    dp["isr"] = fit.leakage_saturation(float(env["SIGNOFF_VDD"]) - half, leak_dp, vt)
-    dn["isr"] = fit.leakage_saturation(half, leak_dn, vt)
+    dp["isr"], dn["isr"] = leakages(log, env, vt)
     where, log = run("primary_ac.sp")
-    rows = echoed(log, "cv", 3)
-    dpc = fit.fit_junction(3.0 - rows[:, 0], rows[:, 1])
-    dnc = fit.fit_junction(rows[:, 0], rows[:, 2])
+    rows = echoed(log, "cv", 4)
+    dpc = fit.fit_junction(rows[:, 0], rows[:, 2])
+    dnc = fit.fit_junction(rows[:, 1], rows[:, 3])
     for prefix, forward, junction in (("dp", dp, dpc), ("dn", dn, dnc)):
         params.update(diode_params(prefix, forward))
         params.update({f"{prefix}_cj0": junction["cj0"], f"{prefix}_vj": junction["vj"], f"{prefix}_m": junction["m"]})
@@ -134,9 +139,7 @@ def fit_blocks(env, folder):
 
     # SECONDARY
     where, log = run("secondary_dc.sp")
-    half, leak_sp, leak_sn = echoed(log, "leak", 3)[0]
-    leaks = {"sp": fit.leakage_saturation(float(env["SIGNOFF_VDD"]) - half, leak_sp, vt),
-             "sn": fit.leakage_saturation(half, leak_sn, vt)}
+    leaks = dict(zip(("sp", "sn"), leakages(log, env, vt)))
     waves = read_wrdata(os.path.join(where, "rs.txt"), ["IRS"])
     slope = np.polyfit(waves["time"], waves["IRS"], 1)[0]
     if not slope > 0:
@@ -229,21 +232,22 @@ def strike(env, folder, mode, kv, card=None):
 
 
 def fitted_card(env, folder):
+    """The model card fitted at this corner, and the fits' errors."""
+    if not os.path.exists(OSDI):
+        raise ModelError(f"{OSDI} is missing: run make model")
     params, quality = fit_blocks(env, os.path.join(folder, "blocks"))
     card = os.path.join(folder, "brunt_fit.spice")
     write_card(params, card)
-    return card, params, quality
+    return card, quality
 
 
 # COMMAND BENCH
 # The model's pad peak at 2 kV PS against the transistors', at this corner.
 def main():
     try:
-        if not os.path.exists(OSDI):
-            raise ModelError(f"{OSDI} is missing: run make model")
         env = environment()
         folder = env["SIGNOFF_DIR"]
-        card, params, quality = fitted_card(env, folder)
+        card, quality = fitted_card(env, folder)
         model = strike(env, os.path.join(folder, "hbm_model"), "ps", 2, card)
         transistors = strike(env, os.path.join(folder, "hbm_transistors"), "ps", 2)
         error = fit.error_pct(model["pad_peak_v"], transistors["pad_peak_v"])

@@ -1,13 +1,11 @@
-import glob
 import os
-import subprocess
 import sys
 
 import numpy as np
 
+from .hbm import one_record, simulate
 from .wrdata import WaveformError, read_wrdata
 
-CONFIG = "signoff/brunt.toml"
 CORNER = "typical"
 RUNS = "build/plots"
 IMAGES = "doc/img"
@@ -51,15 +49,7 @@ def value_at(waves, point, name, path):
 
 
 def record(bench, runs=RUNS):
-    found = glob.glob(os.path.join(runs, bench, "spec", bench, f"{CORNER}*", f"{bench}.txt"))
-    if len(found) != 1:
-        raise WaveformError(f"expected one record of {bench} at {CORNER} under {runs}/{bench}, found {len(found)}")
-    return found[0]
-
-
-def simulate(bench):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--out", os.path.join(RUNS, bench), "-j", "1"]
-    return subprocess.run(command).returncode
+    return one_record(os.path.join(runs, bench), bench, CORNER, f"{bench}.txt")
 
 
 # PLOTS
@@ -147,7 +137,7 @@ def main(argv):
         return 2
 
     for bench, (layout, figures, draw, image) in PLOTS.items():
-        status = simulate(bench)
+        status = simulate(bench, CORNER, os.path.join(RUNS, bench), ["-j", "1"])
         if status != 0:
             print(f"error: signoff sim of {bench} at {CORNER} failed", file=sys.stderr)
             return status

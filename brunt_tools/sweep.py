@@ -4,7 +4,7 @@ import os
 import sys
 
 from . import fit
-from .model import ModelError, environment, fitted_card, strike, OSDI
+from .model import ModelError, environment, fitted_card, strike
 from .wrdata import WaveformError
 
 MODES = ["ps", "ns", "pd", "nd"]
@@ -17,11 +17,9 @@ COLUMNS = ["mode", "kv", "gate_v", "pad_v", "status"]
 # SWEEP ON THE MODEL
 # Runs under signoff as a command bench, so the model is fitted at the corner that the sweep reports.
 def run():
-    if not os.path.exists(OSDI):
-        raise ModelError(f"{OSDI} is missing: run make model")
     env = environment()
     folder = env["SIGNOFF_DIR"]
-    card, _, _ = fitted_card(env, folder)
+    card, _ = fitted_card(env, folder)
     rows = []
     for mode in MODES:
         for kv in KILOVOLTS:

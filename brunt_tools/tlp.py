@@ -1,13 +1,11 @@
-import glob
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 from . import measure
-from .hbm import CONFIG, corners
+from .hbm import arguments, corners, one_record, simulate
 from .wrdata import WaveformError, read_wrdata
 
 DEVICES = ("clamp", "primary", "resistor")
@@ -23,6 +21,10 @@ WINDOWS = {"early": (5e-9, 15e-9), "late": (70e-9, 90e-9)}
 
 # The incident wave must hold this share of its plateau through the window, or the pulse ended inside it.
 PLATEAU_SHARE = 0.9
+
+
+def run_folder(device, corner):
+    return f"build/tlp/sim_{device}_{corner}"
 
 
 def parse(device, window, corner):
@@ -184,12 +186,13 @@ def main(argv):
             print("usage: python3 -m brunt_tools.tlp --windows DEV CORNER IMAGE", file=sys.stderr)
             return 2
         device, corner, image = argv[1:]
-        found = glob.glob(f"build/tlp/sim_{device}_{corner}/spec/tlp_{device}/{corner}*/{MANIFEST}")
-        if len(found) != 1:
-            print(f"error: no run of tlp_{device} at {corner}: run make tlp first", file=sys.stderr)
+        try:
+            manifest = one_record(run_folder(device, corner), f"tlp_{device}", corner, MANIFEST)
+        except WaveformError as error:
+            print(f"error: {error}: run make tlp first", file=sys.stderr)
             return 1
         try:
-            plot_windows(os.path.dirname(found[0]), f"TLP of {device}, 100 ns pulses, {corner}, drawn cells extracted",
+            plot_windows(os.path.dirname(manifest), f"TLP of {device}, 100 ns pulses, {corner}, drawn cells extracted",
                          image)
         except WaveformError as error:
             print(f"error: {error}", file=sys.stderr)
@@ -197,35 +200,23 @@ def main(argv):
         print(f"plot: {image}")
         return 0
 
-    check_only = argv[:1] == ["--check"]
-    if check_only:
-        argv = argv[1:]
-    if len(argv) != 3:
-        print("usage: python3 -m brunt_tools.tlp [--check] DEV WINDOW CORNER", file=sys.stderr)
-        return 2
-    try:
-        device, window, corner = parse(*argv)
-    except ValueError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    if check_only:
-        return 0
+    values, status = arguments(argv, parse, "usage: python3 -m brunt_tools.tlp [--check] DEV WINDOW CORNER")
+    if status is not None:
+        return status
+    device, window, corner = values
 
     # SIMULATION
     # Both windows come from the same run, but every call runs it again so that no stale record is read.
     bench = f"tlp_{device}"
-    out = f"build/tlp/sim_{device}_{corner}"
-    run = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out])
-    if run.returncode != 0:
-        return run.returncode
-    found = glob.glob(f"{out}/spec/{bench}/{corner}*/{MANIFEST}")
-    if len(found) != 1:
-        print(f"error: expected one run of {bench} at {corner}, found {len(found)}", file=sys.stderr)
-        return 1
+    out = run_folder(device, corner)
+    status = simulate(bench, corner, out)
+    if status != 0:
+        return status
 
     # I-V
     try:
-        points = read_points(os.path.dirname(found[0]), window)
+        manifest = one_record(out, bench, corner, MANIFEST)
+        points = read_points(os.path.dirname(manifest), window)
         lines = report(points)
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)

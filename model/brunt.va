@@ -88,7 +88,7 @@ module brunt_macro(pad, rxin, vdd, vss, tm);
     localparam real fc = 0.5;
     localparam real soft = 0.02;
 
-    real vt, vr, vgs, vds, veff, idrain, on;
+    real vt, vgs, vds, veff, idrain, on;
 
     // DEPLETION CHARGE AGAINST REVERSE VOLTAGE
     // Beyond fc of the built-in voltage in forward bias the capacitance is held linear, as in SPICE.
