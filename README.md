@@ -37,11 +37,11 @@ land on it too.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the results table with every figure, the main curves,
 the Verilog-A model and the limitations. In short, at 2 kV HBM in the four modes the receiver gate stays within
-2.62 V of a rail and the pad below 4.29 V at every corner, on the drawn cells' extracted netlists, and every
-binding row is met except added_cap (1925 fF against 300 fF) and noise_ratio (3.79 against 1.8). Those two are out
-of reach in this kit's hv junction model after three recorded attempts (design notes) and stay in
-`signoff/pending` with their best figures. The model's 2 kV PS pad peak agrees with the transistors within 1.5% at
-every corner.
+2.62 V of a rail and the pad below 4.29 V at every corner (`signoff run signoff/brunt.toml`, drawn cells extracted,
+secondary stage and receiver on schematic), and every binding row is met except added_cap (1925 fF against 300 fF)
+and noise_ratio (3.79 against 1.8). Those two are out of reach in this kit's hv junction model after three recorded
+attempts (design notes) and stay in `signoff/pending` with their best figures. The model's 2 kV PS pad peak agrees
+with the extracted transistors within 1.5% at every corner (same run, bench model).
 
 BRUNT has no digital logic. The test mode is a static transistor path through the driver's first stage, so the
 project has no logic bench, reset test or OpenROAD flow.
@@ -53,8 +53,9 @@ The plot above was written by `make hbm MODE=PS CORNER=typical KV=2` and copied 
 ## Drawn cells
 
 Each drawn cell has a KLayout script in layout/ and an analog configuration in signoff/ with DRC (the kit's deck),
-LVS (netgen) and capacitance extraction, and one row on the block alone. Every configuration ends in SIGNOFF PASS
-(signoff run of each). Sizes, device counts and pictures are in the datasheet.
+LVS (netgen) and capacitance extraction, and one row on the block alone. Every configuration ends in SIGNOFF PASS,
+and the figures below come from `signoff run` of each, on the extracted cell. Sizes, device counts and pictures are
+in the datasheet.
 
 | Cell | Row of its configuration | Worst figure |
 |---|---|---|
@@ -74,12 +75,14 @@ and writes it beside the GDS for the top cell, which adds it in series with the 
 | clamp, VDD taps to drains and sources to VSS taps | 9.3 and 11.3 mohm |
 | assembly straps from the clamp's taps to the primaries (not drawn, estimated) | 14 and 55 mohm |
 
-At the 2 kV peak the pad-path and rail metal carries up to 35 mA/um on TopMetal1 and 30 mA/um on TopMetal2, about
+`make layout` also prints the current density of each strap at the strike's peak current. At the 2 kV peak the
+pad-path and rail metal carries up to 35 mA/um on TopMetal1 and 30 mA/um on TopMetal2, about
 twice the kit's DC rules (15 and 16 mA/um for 11 years at 105 C), and Metal1 drain straps carry up to 26 times
 their DC rule; at 4 kV these double. The DC rules bound nothing during a strike of 150 ns. The adiabatic limit does
 ("On-chip ESD protection design by using short-circuited stub for RF applications", section VI): at 4 kV the
 narrowest pad-path strap (0.26 um of Metal1) would melt only below 0.04 um, and a clamp stripe below 0.52 um of
-TopMetal2. The series resistor (rppd, 10 um wide) carries at most 32 mA at 2 kV, 3.2 mA/um against the kit's
+TopMetal2. The series resistor (rppd, 10 um wide) carries at most 32 mA at 2 kV (20 secondary instances at the HBM
+benches' 1.59 mA, NS at slow_hot, `signoff run`, extracted), 3.2 mA/um against the kit's
 1.2 mA/um DC rule, and about twice that at 4 kV.
 
 The layout pictures in the datasheet come from `make images`.
@@ -97,12 +100,13 @@ that passes without it:
 
 The last one moves the model's figure. The model is fitted from correctly wired blocks, so its pad peak parts from
 the transistors', which now return DP's current straight to VSS (at slow_hot 4.20 V against 2.64 V, an error of
-59%, `signoff sim` of bench model on a patched copy).
+59%, `signoff sim` of bench model on a patched copy, drawn cells extracted).
 
 ## Setting up and running the tests
 
 BRUNT needs ngspice, xschem, KLayout, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's
-sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. Two commands set everything up and run the tests:
+sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. Two commands set everything up and run
+the tests:
 
 ```
 python3 -m pip install -r requirements.txt
@@ -110,8 +114,9 @@ make test
 ```
 
 `make test` builds the netlists from the xschem schematics, the layouts from their scripts and the Verilog-A model
-with OpenVAF, runs the tests of the waveform measurements, the model fits and the TLP averaging, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
-CI runs the same through `.ci/run`, which also runs `make blocks`.
+with OpenVAF, runs the tests of the waveform measurements, the model fits and the TLP averaging, runs `signoff run`
+on every configuration in `signoff/`, and prints `signoff/pending`. CI runs the same through `.ci/run`, which also
+runs `make blocks`.
 
 | Command | What it does |
 |---|---|
