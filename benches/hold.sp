@@ -20,7 +20,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) @r.xdut.rbard[i]
-tran 2n 5u
+* The step control resolves the turn-on and the release; tmax bounds the steps in between.
+tran 2n 5u 0 20n
 let ICLAMP = @r.xdut.rbard[i]
 wrdata hold.txt ICLAMP
 .endc

@@ -20,7 +20,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rxin) @r.xdut.rbard[i]
-tran 5n 15u
+* The ramp is slow, so the step control alone resolves it; tmax keeps the clamp current's peak.
+tran 5n 15u 0 50n
 let RXIN = v(rxin)
 let ICLAMP = @r.xdut.rbard[i]
 wrdata ramp.txt RXIN ICLAMP

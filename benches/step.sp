@@ -20,7 +20,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.gate) v(vss)
-tran 1n 4u
+* The supply's corners are breakpoints, so a fine first step resolves the gate peak and tmax the rest.
+tran 0.1n 4u 0 20n
 let GATE = v(xdut.gate) - v(vss)
 wrdata step.txt GATE
 .endc

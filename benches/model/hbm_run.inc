@@ -4,7 +4,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xh.pad) v(xh.rxin) v(xh.vdd) v(xh.vss) i(v.xzap.vmeas)
-tran 200p 120n
+* tmax of 2 ns lets the tail go in large steps while the step control resolves the peaks.
+tran 200p 120n 0 2n
 let BOND = v(xh.pad)
 let RXIN = v(xh.rxin)
 let VDD = v(xh.vdd)
