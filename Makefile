@@ -12,6 +12,7 @@ KV ?= 2
 
 LAYOUTS := brunt_primary brunt_tmin brunt_clamp brunt_timer brunt_driver
 GDS := $(LAYOUTS:%=build/gds/%.gds)
+OWN := build/own/brunt_primary.spice build/own/brunt_tmin.spice build/own/brunt_clamp.spice
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all netlists layout model images test pytest signoff blocks crossings hbm noise overdrive testmode tlp sweep clean
@@ -28,12 +29,23 @@ build/netlist/%.spice: cells/%.sch
 
 # LAYOUTS
 # Each script draws one cell from the kit's PCells and prints the drawn metal resistance of its discharge path.
-layout: $(GDS)
+layout: $(GDS) $(OWN)
 
 build/gds/%.gds: layout/%.py $(wildcard layout/common.py)
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
 	@test -s $@ || { echo "layout script $< wrote no $@"; exit 1; }
+
+# OWN EXTRACTED NETLISTS
+# The primaries are signed off as the kit's card reads each two-finger unit, one ng = 2 instance, which drops
+# more than the two single fingers that Magic extracts. signoff extract writes Magic's netlist, and
+# brunt_tools.netlist merges each unit's fingers back into one instance.
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
+	signoff extract -D own_netlist="" signoff/$*.toml $*
+
+build/own/%.spice: build/extracted/%.spice build/netlist/%.spice brunt_tools/netlist.py
+	@mkdir -p build/own
+	python3 -m brunt_tools.netlist $* build/extracted/$*.spice build/netlist/$*.spice $@
 
 # VERILOG-A MODEL
 model: build/model/brunt.osdi

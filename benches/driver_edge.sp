@@ -10,8 +10,9 @@ vtrig TRIG 0 pwl(0 1.8 100n 1.8 105n 0)
 xdut TRIG VSS GATE VDD VSS brunt_driver
 
 * CLAMP GATE
-* brunt_clamp's 75 units of 200 um, drains on the rail
+* brunt_clamp's 75 units of 200 um, drains on the rail, and its 18 gate-coupling caps from the rail
 xclamp VDD GATE VSS VSS sg13_hv_nmos w=200u l=0.45u ng=10 m=75
+xcg VDD GATE cap_cmim w=30u l=30u m=18
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 BRUNT primary and secondary forward drops at the 2 kV HBM peak current
 
 .param idis=1.33
-.param ndp=54 ndn=49
+.param ndp=64 ndn=60
 .param vrail=1.9 vpadpk=4.5
 .option method=gear reltol=1e-4
 

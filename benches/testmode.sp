@@ -15,10 +15,15 @@ xdut PAD RXIN VDD VSS TM brunt
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vsup) i(vpad)
+save i(vsup) i(vpad) @r.xdut.rprimd[i] @r.xdut.rprims[i] @r.xdut.rsecp[i] @r.xdut.rsecn[i]
 tran 50n 20u
 let IRAIL = i(vsup)
 let IPAD = i(vpad)
-wrdata testmode.txt IRAIL IPAD
+* each part's current through its rail strap, positive where it leaves the pad
+let IDP = @r.xdut.rprimd[i]
+let IDN = @r.xdut.rprims[i]
+let IDSP = @r.xdut.rsecp[i]
+let IDSN = @r.xdut.rsecn[i]
+wrdata testmode.txt IRAIL IPAD IDP IDN IDSP IDSN
 .endc
 .end

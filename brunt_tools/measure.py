@@ -68,19 +68,18 @@ def longest_interval(time, wave, level):
     return float(best)
 
 
-def settle_time(time, wave, t_from, band, final_window=0.05):
-    """Time from t_from to the last exit of wave from a band around its final value, never negative.
+def settle_time(time, wave, t_from, band, final):
+    """Time from t_from to the last exit of wave from a band around final, never negative.
 
-    The final value is the mean over the last final_window share of the record, which must lie after t_from.
+    final is the value the wave must settle to, taken apart from the record (the receiver's DC operating point),
+    so that a wave that settles at a wrong value fails rather than reading zero.
     """
     _check(time, wave)
     wave = np.asarray(wave)
+    if not np.isfinite(final):
+        raise WaveformError("the final value is not a number")
     if time[-1] <= t_from:
         raise WaveformError("the record ends before the settling starts")
-    tail = time >= time[-1] - final_window * (time[-1] - time[0])
-    if time[tail][0] < t_from:
-        raise WaveformError("the final window starts before the settling starts")
-    final = float(np.mean(wave[tail]))
     outside = np.abs(wave - final) > band
     after = np.nonzero(outside & (time >= t_from))[0]
     if len(after) == 0:
@@ -127,11 +126,12 @@ def hbm_figures(waves, mode, secondary_instances):
 
     waves holds time, BOND (the pad's bond pad), PAD, RXIN, VDD, VSS, GATE, TM, TMI (die nodes), ISTRIKE (into
     the struck pin), ICLAMP (clamp drain current) and ISEC (secondary rail strap current, P then N).
+    secondary_instances counts the secondary's diode units of each side, as {"p": ..., "n": ...}.
     """
     if mode not in HBM_MODES:
         raise WaveformError(f"unknown HBM mode {mode}")
-    if secondary_instances < 1:
-        raise WaveformError("the secondary has no diode instances")
+    if min(secondary_instances.get(side, 0) for side in ("p", "n")) < 1:
+        raise WaveformError("the secondary has no diode instances on one side")
     missing = [name for name in HBM_WAVES if name not in waves]
     if missing:
         raise WaveformError(f"no waveform {', '.join(missing)}")
@@ -154,11 +154,11 @@ def hbm_figures(waves, mode, secondary_instances):
     # SECONDARY DROP AND SHARE
     if sign > 0:
         figures["sec_drop_v"] = float(max(np.max(rxin - vdd), 0.0))
-        strap = waves["ISECP"]
+        strap, count = waves["ISECP"], secondary_instances["p"]
     else:
         figures["sec_drop_v"] = float(max(np.max(vss - rxin), 0.0))
-        strap = waves["ISECN"]
-    figures["sec_inst_ma"] = 1e3 * float(np.max(np.abs(strap))) / secondary_instances
+        strap, count = waves["ISECN"], secondary_instances["n"]
+    figures["sec_inst_ma"] = 1e3 * float(np.max(np.abs(strap))) / count
 
     # JUNCTIONS AND HV OXIDES
     pairs = [pad - vdd, pad - vss, vdd - vss, tm - vdd, tm - vss]

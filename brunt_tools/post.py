@@ -9,7 +9,7 @@ HBM_COLUMNS = measure.HBM_WAVES[1:]
 
 
 def secondary_instances(netlist):
-    """Count the forward-biased diode units of the secondary, P side, in the run's cell netlist."""
+    """Count the diode units of each side of the secondary in the run's cell netlist, as {"p": ..., "n": ...}."""
     try:
         with open(netlist) as handle:
             text = handle.read()
@@ -18,8 +18,11 @@ def secondary_instances(netlist):
     body = re.search(r"^\.subckt brunt_secondary .*?^\.ends", text, re.M | re.S | re.I)
     if not body:
         raise WaveformError(f"{netlist}: no brunt_secondary")
-    units = re.findall(r"^x\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_pmos\b", body.group(0), re.M | re.I)
-    return len(units)
+    counts = {}
+    for side in ("p", "n"):
+        pattern = rf"^x\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_{side}mos\b"
+        counts[side] = len(re.findall(pattern, body.group(0), re.M | re.I))
+    return counts
 
 
 def hbm(folder, mode):
@@ -50,12 +53,26 @@ def overdrive(folder, start, stop):
     }
 
 
+def printed(log, name):
+    """The one value that a deck printed as 'name = value' in its log."""
+    try:
+        with open(log) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise WaveformError(f"cannot read {log}: {error}") from error
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise WaveformError(f"{log} prints {name} {len(found)} times, not once")
+    return float(found[0])
+
+
 def ramp(folder, ramp_end):
     waves = read_wrdata(os.path.join(folder, "ramp.txt"), ["ICLAMP", "RXIN"])
     time = waves["time"]
+    final = printed(os.path.join(folder, "run.log"), "rxin_dc")
     return {
         "clamp_peak_ma": 1e3 * float(max(abs(waves["ICLAMP"]))),
-        "tia_settle_us": 1e6 * measure.settle_time(time, waves["RXIN"], ramp_end, 0.01),
+        "tia_settle_us": 1e6 * measure.settle_time(time, waves["RXIN"], ramp_end, 0.01, final),
     }
 
 
@@ -69,12 +86,19 @@ def step(folder, step_start):
 
 
 def testmode(folder):
-    waves = read_wrdata(os.path.join(folder, "testmode.txt"), ["IRAIL", "IPAD"])
+    """Rail and pad current, and the pad current of each part, signed as current out of the pad."""
+    parts = {"dp_na": "IDP", "dn_na": "IDN", "dsp_na": "IDSP", "dsn_na": "IDSN"}
+    waves = read_wrdata(os.path.join(folder, "testmode.txt"), ["IRAIL", "IPAD", *parts.values()])
     time = waves["time"]
-    return {
+    figures = {
         "rail_ua": 1e6 * abs(measure.tail_mean(time, waves["IRAIL"])),
         "pad_na": 1e9 * abs(measure.tail_mean(time, waves["IPAD"])),
     }
+    for name, column in parts.items():
+        figures[name] = 1e9 * measure.tail_mean(time, waves[column])
+    # The parts' leakages partly cancel at the pad, so the screen sees their net, not their sum.
+    figures["gross_na"] = sum(abs(figures[name]) for name in parts)
+    return figures
 
 
 def quiescent(folder):

@@ -6,8 +6,8 @@ from common import DiodeArray, DiodePair, finish, path_ohms, report, rows_for, s
 
 # SIZES
 # The sizing runs may change the counts and lengths; the cell follows from these lines alone.
-DP_UNITS, DP_L = 54, 0.4
-DN_UNITS, DN_L = 49, 0.45
+DP_UNITS, DP_L = 64, 0.4
+DN_UNITS, DN_L = 60, 0.45
 UNIT_W = 40.0
 MAX_COLUMNS = 12
 PAD_HEADER, RAIL_HEADER = 28.0, 28.0

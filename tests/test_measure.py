@@ -44,29 +44,46 @@ def test_settle_time_of_a_known_exponential():
     time = np.linspace(0, 20e-6, 20001)
     wave = 0.6 + np.where(time > 10e-6, 0.1 * np.exp(-(time - 10e-6) / 1e-6), 0.1)
     # 0.1 exp(-t/tau) = 0.01 at t = tau ln 10
-    assert measure.settle_time(time, wave, 10e-6, 0.01) == pytest.approx(2.303e-6, rel=0.01)
+    assert measure.settle_time(time, wave, 10e-6, 0.01, 0.6) == pytest.approx(2.303e-6, rel=0.01)
 
 
 def test_settle_time_is_zero_when_never_outside():
     time = np.linspace(0, 20e-6, 201)
     wave = 0.6 + 0.001 * np.sin(time * 1e6)
-    assert measure.settle_time(time, wave, 10e-6, 0.01) == 0.0
+    assert measure.settle_time(time, wave, 10e-6, 0.01, 0.6) == 0.0
+
+
+def test_settle_time_fails_when_settled_at_a_wrong_point():
+    time = np.linspace(0, 20e-6, 201)
+    wave = np.full_like(time, 0.62)
+    with pytest.raises(WaveformError):
+        measure.settle_time(time, wave, 10e-6, 0.01, 0.6)
 
 
 def test_settle_time_fails_when_still_moving():
     time = np.linspace(0, 20e-6, 201)
     wave = np.where(time < 19e-6, 0.0, (time - 19e-6) * 1e6)
     with pytest.raises(WaveformError):
-        measure.settle_time(time, wave, 10e-6, 0.01, final_window=0.01)
+        measure.settle_time(time, wave, 10e-6, 0.01, 0.0)
 
 
 def test_settle_time_fails_on_a_short_record():
     time = np.linspace(0, 5e-6, 51)
     with pytest.raises(WaveformError):
-        measure.settle_time(time, np.zeros_like(time), 10e-6, 0.01)
+        measure.settle_time(time, np.zeros_like(time), 10e-6, 0.01, 0.0)
+
+
+def test_settle_time_fails_without_a_final_value():
+    time = np.linspace(0, 20e-6, 201)
+    with pytest.raises(WaveformError):
+        measure.settle_time(time, np.zeros_like(time), 10e-6, 0.01, float("nan"))
 
 
 # HBM FIGURES
+# Unequal counts on the two sides, so that a figure divided by the wrong side's count is caught.
+UNITS = {"p": 20, "n": 10}
+
+
 def strike(mode, pad_peak=4.0, rail=1.8, gate_extra=0.9):
     """Synthetic strike: the grounded pin at 0, the other rail lifted or pulled by the clamp chain."""
     time = np.linspace(0, 400e-9, 4001)
@@ -93,7 +110,7 @@ def strike(mode, pad_peak=4.0, rail=1.8, gate_extra=0.9):
 
 
 def test_ps_figures():
-    figures = measure.hbm_figures(strike("ps"), "ps", 20)
+    figures = measure.hbm_figures(strike("ps"), "ps", UNITS)
     assert figures["pad_peak_v"] == pytest.approx(4.0, rel=1e-3)
     assert figures["gate_oxide_v"] == pytest.approx(2.7, rel=1e-3)
     assert figures["rail_peak_v"] == pytest.approx(1.8, rel=1e-3)
@@ -103,21 +120,32 @@ def test_ps_figures():
 
 
 def test_negative_strike_prints_a_positive_pad_peak():
-    figures = measure.hbm_figures(strike("ns"), "ns", 20)
+    figures = measure.hbm_figures(strike("ns"), "ns", UNITS)
     assert figures["pad_peak_v"] == pytest.approx(4.0, rel=1e-3)
     assert figures["gate_oxide_v"] == pytest.approx(0.9, rel=1e-3)
 
 
 def test_nd_drop_uses_the_n_side():
-    figures = measure.hbm_figures(strike("nd"), "nd", 10)
+    figures = measure.hbm_figures(strike("nd"), "nd", UNITS)
     assert figures["pad_peak_v"] == pytest.approx(4.0, rel=1e-3)
     assert figures["sec_drop_v"] == pytest.approx(0.9, rel=1e-3)
     assert figures["sec_inst_ma"] == pytest.approx(2.0, rel=1e-3)
 
 
+def test_secondary_share_uses_each_side_count():
+    units = {"p": 10, "n": 20}
+    assert measure.hbm_figures(strike("ps"), "ps", units)["sec_inst_ma"] == pytest.approx(3.0, rel=1e-3)
+    assert measure.hbm_figures(strike("nd"), "nd", units)["sec_inst_ma"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_secondary_without_units_on_one_side_fails():
+    with pytest.raises(WaveformError):
+        measure.hbm_figures(strike("ps"), "ps", {"p": 20, "n": 0})
+
+
 def test_wrong_polarity_gives_no_pad_peak():
     waves = strike("ps")
-    assert measure.hbm_figures(waves, "ns", 20)["pad_peak_v"] == 0.0
+    assert measure.hbm_figures(waves, "ns", UNITS)["pad_peak_v"] == 0.0
 
 
 @pytest.mark.parametrize("low_side, high_side", [(2.9, 0.4), (0.4, 2.9)])
@@ -126,25 +154,25 @@ def test_gate_oxide_takes_the_larger_side(low_side, high_side):
     shape = waves["VDD"] / 1.8
     waves["VDD"] = (low_side + high_side) * shape
     waves["RXIN"] = low_side * shape
-    assert measure.hbm_figures(waves, "ps", 20)["gate_oxide_v"] == pytest.approx(2.9, rel=1e-3)
+    assert measure.hbm_figures(waves, "ps", UNITS)["gate_oxide_v"] == pytest.approx(2.9, rel=1e-3)
 
 
 def test_clamp_that_never_turns_on_fails():
     waves = strike("ps")
     waves["ICLAMP"] = 0.1 * waves["ICLAMP"]
     with pytest.raises(WaveformError):
-        measure.hbm_figures(waves, "ps", 20)
+        measure.hbm_figures(waves, "ps", UNITS)
 
 
 def test_unknown_mode_fails():
     with pytest.raises(WaveformError):
-        measure.hbm_figures(strike("ps"), "ptp", 20)
+        measure.hbm_figures(strike("ps"), "ptp", UNITS)
 
 
 def test_pad_peak_is_read_at_the_bond_pad():
     waves = strike("ps")
     waves["PAD"] = 0.5 * waves["PAD"]
-    assert measure.hbm_figures(waves, "ps", 20)["pad_peak_v"] == pytest.approx(4.0, rel=1e-3)
+    assert measure.hbm_figures(waves, "ps", UNITS)["pad_peak_v"] == pytest.approx(4.0, rel=1e-3)
 
 
 def tm_strike(mode, pin_peak=4.6, tmi_extra=0.4, rail=1.8):
@@ -163,7 +191,7 @@ def tm_strike(mode, pin_peak=4.6, tmi_extra=0.4, rail=1.8):
 
 @pytest.mark.parametrize("mode", ["tm_ps", "tm_nd"])
 def test_tm_strike_figures(mode):
-    figures = measure.hbm_figures(tm_strike(mode), mode, 20)
+    figures = measure.hbm_figures(tm_strike(mode), mode, UNITS)
     assert figures["pin_peak_v"] == pytest.approx(4.6, rel=1e-3)
     assert "pad_peak_v" not in figures
     assert figures["tmi_gate_v"] == pytest.approx(2.2, rel=1e-3)
@@ -171,7 +199,7 @@ def test_tm_strike_figures(mode):
 
 
 def test_tm_strike_of_the_wrong_polarity_gives_no_pin_peak():
-    assert measure.hbm_figures(tm_strike("tm_ps"), "tm_nd", 20)["pin_peak_v"] == 0.0
+    assert measure.hbm_figures(tm_strike("tm_ps"), "tm_nd", UNITS)["pin_peak_v"] == 0.0
 
 
 @pytest.mark.parametrize("low_side, high_side", [(2.6, 0.3), (0.3, 2.6)])
@@ -180,21 +208,21 @@ def test_tmi_gate_takes_the_larger_side(low_side, high_side):
     shape = np.abs(waves["ISTRIKE"]) / 1.33
     waves["VDD"] = (low_side + high_side) * shape
     waves["TMI"] = low_side * shape
-    assert measure.hbm_figures(waves, "tm_ps", 20)["tmi_gate_v"] == pytest.approx(2.6, rel=1e-3)
+    assert measure.hbm_figures(waves, "tm_ps", UNITS)["tmi_gate_v"] == pytest.approx(2.6, rel=1e-3)
 
 
 def test_missing_bond_pad_fails():
     waves = strike("ps")
     del waves["BOND"]
     with pytest.raises(WaveformError):
-        measure.hbm_figures(waves, "ps", 20)
+        measure.hbm_figures(waves, "ps", UNITS)
 
 
 def test_mismatched_lengths_fail():
     waves = strike("ps")
     waves["PAD"] = waves["PAD"][:-1]
     with pytest.raises(WaveformError):
-        measure.hbm_figures(waves, "ps", 20)
+        measure.hbm_figures(waves, "ps", UNITS)
 
 
 # RELAXATION

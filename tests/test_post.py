@@ -47,8 +47,8 @@ def test_not_finite_fails(tmp_path):
 
 
 # NETLIST COUNT
-def test_secondary_instances_counts_the_p_side():
-    assert post.secondary_instances(os.path.join(CASES, "secondary.spice")) == 3
+def test_secondary_instances_counts_each_side():
+    assert post.secondary_instances(os.path.join(CASES, "secondary.spice")) == {"p": 3, "n": 2}
 
 
 def test_secondary_instances_without_the_cell_fails(tmp_path):
@@ -64,6 +64,7 @@ def test_ramp_peak_and_settle(tmp_path):
     rxin = np.where(time < 10e-6, 0.0, 0.6 - 0.05 * np.exp(-(time - 10e-6) / 0.5e-6))
     clamp = np.where(np.abs(time - 4e-6) < 0.1e-6, 0.4e-3, 1e-6)
     write_wrdata(tmp_path / "ramp.txt", {"time": time, "RXIN": rxin, "ICLAMP": clamp})
+    (tmp_path / "run.log").write_text("rxin_dc = 6.000000e-01\n")
     figures = post.ramp(tmp_path, 10e-6)
     assert figures["clamp_peak_ma"] == pytest.approx(0.4, rel=1e-3)
     # 0.05 exp(-t/tau) = 0.01 at t = tau ln 5
@@ -72,6 +73,25 @@ def test_ramp_peak_and_settle(tmp_path):
 
 def test_ramp_on_a_short_record_fails(tmp_path):
     shutil.copy(os.path.join(CASES, "ramp_short.txt"), tmp_path / "ramp.txt")
+    (tmp_path / "run.log").write_text("rxin_dc = 6.000000e-01\n")
+    with pytest.raises(WaveformError):
+        post.ramp(tmp_path, 10e-6)
+
+
+def test_ramp_without_the_operating_point_fails(tmp_path):
+    time = np.linspace(0, 15e-6, 1501)
+    write_wrdata(tmp_path / "ramp.txt", {"time": time, "RXIN": np.full_like(time, 0.6),
+                                         "ICLAMP": np.full_like(time, 1e-6)})
+    (tmp_path / "run.log").write_text("no operating point here\n")
+    with pytest.raises(WaveformError):
+        post.ramp(tmp_path, 10e-6)
+
+
+def test_ramp_settled_away_from_the_operating_point_fails(tmp_path):
+    time = np.linspace(0, 15e-6, 1501)
+    write_wrdata(tmp_path / "ramp.txt", {"time": time, "RXIN": np.full_like(time, 0.3),
+                                         "ICLAMP": np.full_like(time, 1e-6)})
+    (tmp_path / "run.log").write_text("rxin_dc = 6.000000e-01\n")
     with pytest.raises(WaveformError):
         post.ramp(tmp_path, 10e-6)
 
@@ -90,13 +110,26 @@ def test_step_reads_only_after_the_step(tmp_path):
     assert post.step(tmp_path, 2e-6)["gate_peak_v"] == pytest.approx(0.12, rel=1e-3)
 
 
-def test_testmode_magnitudes(tmp_path):
+def test_testmode_magnitudes_and_parts(tmp_path):
     time = np.linspace(0, 20e-6, 201)
-    write_wrdata(tmp_path / "testmode.txt",
-                 {"time": time, "IRAIL": np.full_like(time, -1.2e-6), "IPAD": np.full_like(time, 7e-9)})
+    parts = {"IDP": -24e-9, "IDN": 10e-9, "IDSP": -1e-9, "IDSN": 22e-9}
+    columns = {"time": time, "IRAIL": np.full_like(time, -1.2e-6), "IPAD": np.full_like(time, 7e-9)}
+    columns.update({name: np.full_like(time, value) for name, value in parts.items()})
+    write_wrdata(tmp_path / "testmode.txt", columns)
     figures = post.testmode(tmp_path)
     assert figures["rail_ua"] == pytest.approx(1.2, rel=1e-3)
     assert figures["pad_na"] == pytest.approx(7.0, rel=1e-3)
+    assert figures["dp_na"] == pytest.approx(-24.0, rel=1e-3)
+    assert figures["dsn_na"] == pytest.approx(22.0, rel=1e-3)
+    assert figures["gross_na"] == pytest.approx(57.0, rel=1e-3)
+
+
+def test_testmode_without_the_parts_fails(tmp_path):
+    time = np.linspace(0, 20e-6, 201)
+    write_wrdata(tmp_path / "testmode.txt",
+                 {"time": time, "IRAIL": np.full_like(time, -1.2e-6), "IPAD": np.full_like(time, 7e-9)})
+    with pytest.raises(WaveformError):
+        post.testmode(tmp_path)
 
 
 def test_main_without_run_folder_fails(monkeypatch):
