@@ -17,6 +17,11 @@ layout, top = start("brunt_primary")
 rows = rows_for((DP_UNITS, DN_UNITS), MAX_COLUMNS)
 dp = DiodeArray(layout, "brunt_primary_dp", "p", DP_UNITS, UNIT_W, DP_L, rows)
 dn = DiodeArray(layout, "brunt_primary_dn", "n", DN_UNITS, UNIT_W, DN_L, rows)
+# COLLECTOR RINGS
+# A ptap ring at VSS outside DP's well and an n-well ring with ntap at VDD round DN, each outside the array's own
+# tie ring; the pair ties each to its rail. layout/ring_check.py fails the cell if either is missing.
+dp.collector_ring()
+dn.collector_ring()
 pair = DiodePair(layout, top, dp, dn, PAD_HEADER, RAIL_HEADER)
 pair.label("PAD", "VDD", "VSS")
 finish(layout, out)  # noqa: F821

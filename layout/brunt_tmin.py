@@ -20,8 +20,9 @@ DSNT = {"w": "2u", "l": "0.45u", "ng": "1"}
 CTI = {"w": "36.5u", "l": "36.5u"}
 
 # FLOORPLAN
-# The primaries and their headers as in brunt_primary, and beneath them a row of Metal3 tracks over the small
-# parts. The headers run down past the parts, so that each rail track meets its own header.
+# The primaries and their headers as in brunt_primary, and beneath them (below the collector rings' tracks, the
+# pair's floor) a row of Metal3 tracks over the small parts. The headers run down past the parts, so that each
+# rail track meets its own header.
 TRACKS = ["TM", "TMI", "VDD", "VSS"]
 TRACK_W, TRACK_PITCH = 1.0, 2.0
 GAP = 3.0
@@ -60,6 +61,11 @@ layout, top = start("brunt_tmin")
 rows = rows_for((DPT_UNITS, DNT_UNITS), MAX_COLUMNS)
 dpt = DiodeArray(layout, "brunt_tmin_dpt", "p", DPT_UNITS, UNIT_W, DPT_L, rows)
 dnt = DiodeArray(layout, "brunt_tmin_dnt", "n", DNT_UNITS, UNIT_W, DNT_L, rows)
+# COLLECTOR RINGS
+# As in brunt_primary: a ptap ring at VSS outside DPT's well, an n-well ring with ntap at VDD round DNT. The small
+# TMI diodes (DSPT, DSNT) pass microamps through RTI's 2 Mohm and keep their single ties.
+dpt.collector_ring()
+dnt.collector_ring()
 rtm, rti = pcell(layout, "rhigh", RTM), pcell(layout, "rhigh", RTI)
 cti = pcell(layout, "cmim", CTI)
 parts_depth = max(rtm.dbbox().height(), rti.dbbox().height(), cti.dbbox().height())
@@ -69,9 +75,9 @@ pair.label("TM", "VDD", "VSS")
 x = pair.x
 
 # TRACKS AND PARTS
-track_y = {net: pair.bottom - GAP - TRACK_W / 2 - k * TRACK_PITCH for k, net in enumerate(TRACKS)}
+track_y = {net: pair.floor - GAP - TRACK_W / 2 - k * TRACK_PITCH for k, net in enumerate(TRACKS)}
 reach = {net: [] for net in TRACKS}
-parts_top = pair.bottom - tracks_depth
+parts_top = pair.floor - tracks_depth
 left = x["vdd"][1] + GAP
 for name, params, polarity in (("DSPT", DSPT, "p"), ("DSNT", DSNT, "n")):
     device = pcell(layout, "pmosHV" if polarity == "p" else "nmosHV", params)

@@ -244,12 +244,17 @@ def stack(layout, cell, low, high, x1, y1, x2, y2):
 
 # PRIMARY DIODE ARRAYS
 # A unit is an hv MOS with two fingers round a shared drain and its gates tied to the sources. Units sit in rows
-# with a tie column between every two, and the outer tie columns with a top and a bottom tie bar close a guard
-# ring round the array. The ring collects the carriers that a forward-biased drain injects before they reach the
-# thyristor it forms with the receiver's wells (A Study of CMOS Device Latch-up Model with Transient Radiation,
-# sections 2.3 and 3.1). Metal1 plates run the height of the array over every tie column and join the sources on
-# either side to it. Only short stacks leave the first metal, under the teeth of their own net, so that the pad
-# net has no long neighbour of the rails above Metal1.
+# with a tie column between every two, and the outer tie columns with a top and a bottom tie bar close a tie ring
+# round the array, closed in Activ at the corners. That ring is of the array's own type (ntap in DP's well, ptap
+# round DN): it holds the well or the substrate at its rail and carries majority carriers only, so it keeps the
+# local body from rising but collects none of the minority carriers that a forward-biased drain injects (electrons
+# from DN's n+ into the substrate, holes from DP's p+ into the well and on through the vertical PNP). Those are
+# collected by the outer ring of the other type that collector_ring() draws: an n-well ring with ntap at VDD round
+# an n array, a ptap ring at VSS outside a p array's well. Both rings together break the parasitic thyristor that
+# the injection would fire with the receiver's wells (A Study of CMOS Device Latch-up Model with Transient
+# Radiation, sections 2.3 and 3.1). Metal1 plates run the height of the array over every tie column and join the
+# sources on either side to it. Only short stacks leave the first metal, under the teeth of their own net, so that
+# the pad net has no long neighbour of the rails above Metal1.
 TIE_W = 1.0
 TIE_GAP = 0.3
 ROW_GAP = 1.2
@@ -257,6 +262,14 @@ BAR_GAP = 0.4
 DRAIN_M1 = 0.26
 DRAIN_PAD = 0.64
 RING_MARGIN = {"ThickGateOx": 0.4, "NWell": 0.8}
+# COLLECTOR RINGS
+# Distances out from the tie ring's outer Activ edge, all inside ThickGateOx, so the rules with the suffix 1 hold
+# (SG13G2 Layout Rules, 5.1): the collector's Activ from 1.6 to 2.6 um, 0.8 um outside a p array's well (NW.f1,
+# 0.62); an n array's collector well from 0.9 um (NW.f1 to its ptap ring; NW.d1, 0.62, to its n+) to 3.3 um, 0.7 um
+# round its ntap (NW.e1, 0.62); the thick oxide to 3.7 um.
+COLLECTOR = (1.6, 2.6)
+COLLECTOR_WELL = (0.9, 3.3)
+GUARD = 3.7
 
 
 def shapes_of(layout, cell, name):
@@ -284,6 +297,41 @@ def tie_gates(layout, cell, device, polarity):
     if polarity == "p":
         implant = device.dbbox_per_layer(layer(layout, "pSD"))
         box(layout, cell, "pSD", implant.left, -0.85, implant.right, implant.top)
+
+
+def close_gap(layout, cell, kind, x, y1, y2):
+    """Activ, and pSD for a ptap, across the gap that a tie column leaves at its bar, with no contacts (Cnt.b)."""
+    box(layout, cell, "Activ", x, y1, x + TIE_W, y2)
+    if kind == "ptap1":
+        box(layout, cell, "pSD", x - 0.03, y1 - 0.03, x + TIE_W + 0.03, y2 + 0.03)
+
+
+def tie_ring(layout, cell, kind, x1, y1, x2, y2):
+    """A tie ring of the kit's 1 um ties along the inside of a box, closed in Activ and in Metal1.
+
+    Bars run along the bottom and the top; the columns between them stop short as in the arrays (Cnt.b), Activ
+    closes the gaps, and one Metal1 frame covers the four ties (M1.b).
+    """
+    bar = pcell(layout, kind, {"w": f"{x2 - x1:.3f}u", "l": f"{TIE_W:g}u"})
+    place(cell, bar, x1, y1)
+    place(cell, bar, x1, y2 - TIE_W)
+    column = pcell(layout, kind, {"w": f"{TIE_W:g}u", "l": f"{y2 - y1 - 2 * TIE_W - 2 * BAR_GAP:.3f}u"})
+    inset = 0.08
+    for x in (x1, x2 - TIE_W):
+        place(cell, column, x, y1 + TIE_W + BAR_GAP)
+        close_gap(layout, cell, kind, x, y1 + TIE_W, y1 + TIE_W + BAR_GAP)
+        close_gap(layout, cell, kind, x, y2 - TIE_W - BAR_GAP, y2 - TIE_W)
+        box(layout, cell, "Metal1", x + inset, y1 + inset, x + TIE_W - inset, y2 - inset)
+    for y in (y1, y2 - TIE_W):
+        box(layout, cell, "Metal1", x1 + inset, y + inset, x2 - inset, y + TIE_W - inset)
+
+
+def frame(layout, cell, name, outer, inner):
+    """A layer drawn between two nested boxes, as four boxes."""
+    box(layout, cell, name, outer.left, outer.bottom, outer.right, inner.bottom)
+    box(layout, cell, name, outer.left, inner.top, outer.right, outer.top)
+    box(layout, cell, name, outer.left, inner.bottom, inner.left, inner.top)
+    box(layout, cell, name, inner.right, inner.bottom, outer.right, inner.top)
 
 
 class DiodeArray:
@@ -329,6 +377,9 @@ class DiodeArray:
         bar = pcell(layout, tie, {"w": f"{self.width:.3f}u", "l": f"{TIE_W:g}u"})
         place(cell, bar, 0, -ROW_GAP - TIE_W)
         place(cell, bar, 0, self.height + ROW_GAP)
+        for k in range(self.cols + 1):
+            close_gap(layout, cell, tie, k * self.pitch, -ROW_GAP, -ROW_GAP + BAR_GAP)
+            close_gap(layout, cell, tie, k * self.pitch, self.height + ROW_GAP - BAR_GAP, self.height + ROW_GAP)
 
         # RAIL PLATES
         self.plate_y = (-ROW_GAP - 0.3, self.height + ROW_GAP + 0.3)
@@ -344,6 +395,32 @@ class DiodeArray:
         for name_, grow in RING_MARGIN.items():
             if name_ == "ThickGateOx" or polarity == "p":
                 box(layout, cell, name_, ring.left - grow, ring.bottom - grow, ring.right + grow, ring.top + grow)
+        # how far the array's layers reach beyond its tie ring, and its collector ring, until one is drawn
+        self.guard = max(grow for name_, grow in RING_MARGIN.items() if name_ == "ThickGateOx" or polarity == "p")
+        self.collector = None
+
+    def collector_ring(self):
+        """The outer ring of the other type, which collects the minority carriers that the drains inject.
+
+        Round an n array, an n-well ring with ntap that DiodePair ties to VDD: it collects the electrons that DN's
+        n+ drains inject into the substrate when the pin falls a diode drop below VSS. Outside a p array's well, a
+        ptap ring that DiodePair ties to VSS: it collects the holes that DP's p+ drains send through the well into
+        the substrate (the vertical PNP) when the pin rises a diode drop above VDD.
+        """
+        layout, cell, ring = self.layout, self.cell, self.ring
+        near, far = COLLECTOR
+        kind = "ptap1" if self.polarity == "p" else "ntap1"
+        tie_ring(layout, cell, kind, ring.left - far, ring.bottom - far, ring.right + far, ring.top + far)
+        if self.polarity == "n":
+            frame(layout, cell, "NWell", ring.enlarged(COLLECTOR_WELL[1], COLLECTOR_WELL[1]),
+                  ring.enlarged(COLLECTOR_WELL[0], COLLECTOR_WELL[0]))
+        outer = ring.enlarged(GUARD, GUARD)
+        box(layout, cell, "ThickGateOx", outer.left, outer.bottom, outer.right, outer.top)
+        self.guard = GUARD
+        # the collector's bottom bar under its Metal1 frame, where DiodePair lands its rail
+        self.collector = {"net": "vss" if self.polarity == "p" else "vdd",
+                          "bar": (ring.left - far + 0.08, ring.bottom - far + 0.08,
+                                  ring.right + far - 0.08, ring.bottom - near - 0.08)}
 
     def unit_x(self, col):
         return col * self.pitch + TIE_W + TIE_GAP
@@ -369,6 +446,11 @@ TOP_METALS = ("TopMetal1", "TopMetal2")
 TOOTH_SPACE = 3.0
 TV1_ROOM = 0.42 - CUT_RULES["TopVia1"][3]
 TM2_SHARE = SHEET["TopMetal1"] / (SHEET["TopMetal1"] + SHEET["TopMetal2"])
+# A collector ring meets its rail through a track beneath the pair, on Metal2 for VDD (DN's ring, from the left
+# header) and Metal3 for VSS (DP's ring, from the right header), so the two cross. The tracks stay below the pad
+# header, the teeth and their stacks: they load the rails, not the pin.
+LINK_METAL = {"vdd": "Metal2", "vss": "Metal3"}
+LINK_W, LINK_SPACE, LANDING_H = 1.0, 0.6, 2.0
 
 
 def _rect(x1, y1, x2, y2):
@@ -379,7 +461,11 @@ class DiodePair:
     """Both primary arrays of a pin with their headers, teeth and stacks, and the resistance of their paths."""
 
     def __init__(self, layout, top, dp, dn, pad_header, rail_header, space=TOOTH_SPACE, extend=0.0):
-        """extend carries all three headers that far below the pair, for the parts of a cell beneath it."""
+        """extend carries all three headers that far below the pair's floor, for the parts of a cell beneath it.
+
+        An array with a collector ring gets a track from its rail header beneath the pair; floor is the lowest
+        point that the arrays and the tracks reach.
+        """
         self.layout, self.top, self.dp, self.dn = layout, top, dp, dn
         self.pad_header, self.rail_header = pad_header, rail_header
         assert dp.row_pitch == dn.row_pitch and dp.rows == dn.rows
@@ -392,19 +478,27 @@ class DiodePair:
         self.bottom, self.top_y = self.rail_y[0] - t / 2, self.rail_y[-1] + t / 2
 
         # FLOORPLAN
+        # An array keeps 1 um from the tooth space on either side, and its guard layers 0.3 um from the headers.
         margin = 1.0
+        room = {side: snap(max(s + margin, array.guard + 0.3)) for side, array in (("dp", dp), ("dn", dn))}
         x = {"vdd": (0.0, rail_header)}
-        x["dp"] = x["vdd"][1] + s + margin
-        x["pad"] = (x["dp"] + dp.width + margin + s, x["dp"] + dp.width + margin + s + pad_header)
-        x["dn"] = x["pad"][1] + s + margin
-        x["vss"] = (x["dn"] + dn.width + margin + s, x["dn"] + dn.width + margin + s + rail_header)
+        x["dp"] = x["vdd"][1] + room["dp"]
+        x["pad"] = (x["dp"] + dp.width + room["dp"], x["dp"] + dp.width + room["dp"] + pad_header)
+        x["dn"] = x["pad"][1] + room["dn"]
+        x["vss"] = (x["dn"] + dn.width + room["dn"], x["dn"] + dn.width + room["dn"] + rail_header)
         self.x = x
         self.right = x["vss"][1]
         place(top, dp.cell, x["dp"], 0)
         place(top, dn.cell, x["dn"], 0)
+        self.links = [(side, array) for side, array in (("dp", dp), ("dn", dn)) if array.collector]
+        self.floor = min(self.bottom, *(array.ring.bottom - array.guard for array in (dp, dn)))
+        if self.links:
+            self.link_y = (min(a.collector["bar"][1] for _, a in self.links) - LINK_SPACE - LINK_W,
+                           min(a.collector["bar"][1] for _, a in self.links) - LINK_SPACE)
+            self.floor = min(self.floor, self.link_y[0])
 
         # HEADERS AND TEETH
-        self.low = self.bottom - extend
+        self.low = self.floor - extend if extend else self.bottom
         pad_low = self.low if extend else self.pad_y[0] - t / 2
         self.headers = {"pad": (x["pad"][0], pad_low, x["pad"][1], self.top_y),
                         "vdd": (x["vdd"][0], self.low, x["vdd"][1], self.top_y),
@@ -450,6 +544,25 @@ class DiodePair:
                     for via, n in stack(layout, top, "Metal1", "TopMetal1", ox + px1, y1, ox + px2, y2).items():
                         total[via] = total.get(via, 0) + n
             self.cuts[(side, "rail")] = total
+
+        # COLLECTOR RINGS TO THEIR RAILS
+        # A plate over the collector's bottom bar, cut down to its Metal1, a track from there to the rail header,
+        # and a stack up to the header's TopMetal1 inside its bottom end.
+        self.link_cuts = {}
+        for side, array in self.links:
+            net = array.collector["net"]
+            metal = LINK_METAL[net]
+            bx1, by1, bx2, by2 = array.collector["bar"]
+            bx1, bx2 = bx1 + x[side], bx2 + x[side]
+            box(layout, top, metal, bx1, self.link_y[0], bx2, by2)
+            cuts_ = stack(layout, top, "Metal1", metal, bx1, by1, bx2, by2)
+            hx1, _, hx2, _ = self.headers[net]
+            ly1 = max(self.link_y[0], self.low + TV1_ROOM)
+            landing = (hx1 + 1.0, ly1, hx2 - 1.0, ly1 + LANDING_H)
+            box(layout, top, metal, landing[0], self.link_y[0], landing[2], landing[3])
+            box(layout, top, metal, min(landing[0], bx1), self.link_y[0], max(landing[2], bx2), self.link_y[1])
+            cuts_.update(stack(layout, top, metal, "TopMetal1", *landing))
+            self.link_cuts[side] = cuts_
 
     def label(self, pad, vdd, vss):
         """Port labels on TopMetal2: the pad at the top end of its header, the rails at the bottom ends."""
@@ -533,8 +646,15 @@ def path_lines(title, parts):
 
 def report(cell, pair, pin, dp, dn):
     """The lines a cell script prints: size, the four paths with their densities, and the melting widths."""
-    lines = [f"{cell}: {pair.right:.1f} x {pair.top_y - pair.low:.1f} um, {pair.rows} rows, "
+    drawn = pair.top.dbbox()
+    lines = [f"{cell}: {drawn.width():.1f} x {drawn.height():.1f} um, {pair.rows} rows, "
              f"{dp} {pair.dp.cols} and {dn} {pair.dn.cols} columns"]
+    for side, name in (("dp", dp), ("dn", dn)):
+        array = getattr(pair, side)
+        ring = "no collector ring" if not array.collector else (
+            f"collector ring {'ptap at VSS' if array.polarity == 'p' else 'n-well and ntap at VDD'}, "
+            + ", ".join(f"{n} {via}" for via, n in pair.link_cuts[side].items()) + " to its rail")
+        lines.append(f"{name}: tie ring {'ntap' if array.polarity == 'p' else 'ptap'}, {ring}")
     paths = {dp: pair.pad_path("dp"), dn: pair.pad_path("dn")}
     for title, parts in ((f"pad path {pin} to {dp} drains", paths[dp]), (f"pad path {pin} to {dn} drains", paths[dn]),
                          (f"rail path {dp} sources to VDD", pair.rail_path("dp")),

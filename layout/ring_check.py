@@ -1,0 +1,225 @@
+# Collector-ring check of a drawn primary cell.
+#
+#     klayout -b -r layout/ring_check.py -rd gds=build/gds/brunt_primary.gds -rd cell=brunt_primary
+#
+# The kit's deck checks only how far each diffusion is from a tie (LU.a, LU.b), and no bench can show a parasitic
+# bipolar, so this traces the cell's nets from its port labels and looks at the rings round every junction on the
+# pin. A junction that a strike or an overdrive forward-biases injects minority carriers, which the receiver's and
+# the trigger's wells would collect as the parasitic thyristor of the latch-up reference (A Study of CMOS Device
+# Latch-up Model with Transient Radiation, sections 2.3 and 3.1). So:
+#
+#   - an n+ diffusion on PAD or TM in the substrate must lie in a hole of a closed ntap ring on VDD (its n-well
+#     ring is then closed too, and that is checked as well): the collector of the electrons it injects; and in a
+#     hole of a closed ptap ring on VSS, its own inner tie ring;
+#   - a p+ diffusion on PAD or TM in an n-well must lie in a hole of a closed ntap ring on VDD, its inner tie ring,
+#     and its whole well in a hole of a closed ptap ring on VSS: the collector of the holes it sends into the
+#     substrate through the vertical PNP.
+#
+# A ring is closed when its diffusion is: contacts, metal and wells do not close it. Nets run through diffusion,
+# Cont, poly and the metals to the labels; a ptap reaches VSS only through drawn metal, never through the
+# substrate, so a ring that nothing ties to its rail counts as missing.
+#
+# Scope: PAD and TM junctions only. The small TMI diodes of brunt_tmin (DSPT, DSNT) carry microamps through RTI's
+# 2 Mohm, and their nets are not looked at.
+#
+# The extracted netlist of the cell ($SIGNOFF_NETLIST under signoff, or -rd netlist=...) is read too: the drain and
+# source areas that it puts on the pin, for each of n and p MOS, must be the diffusion area judged here within 1%,
+# so that no junction on the pin escapes the check (a layer or a device this script does not know).
+#
+# Prints "name = number" lines, missing being the junctions on the pin that lack either ring. Exits 1 when a ring
+# is missing, and 2 when there is nothing to judge (no PAD or TM label, no VDD or VSS label, no diffusion on the
+# pin) or when the netlist's junctions on the pin are not those judged.
+import os
+import re
+import sys
+
+import pya
+
+PINS = ("PAD", "TM")
+RAILS = ("VDD", "VSS")
+# Drawing layers and the label layer of each metal (datatype 25), SG13G2
+METALS = [("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50), ("Metal5", 67), ("TopMetal1", 126),
+          ("TopMetal2", 134)]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+VIA_LAYERS = {"Via1": 19, "Via2": 29, "Via3": 49, "Via4": 66, "TopVia1": 125, "TopVia2": 133}
+
+
+def refuse(reason):
+    print(f"ring_check: {reason}")
+    sys.exit(2)
+
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def si(text):
+    number, suffix = re.fullmatch(r"([-+0-9.eE]+?)([fpnum]?)", text).groups()
+    return float(number) * SI[suffix]
+
+
+def netlist_areas(path, name, pins):
+    """Drain and source area in um2 that the cell's netlist puts on the pins, for n and p MOS."""
+    area, inside = {"n": 0.0, "p": 0.0}, False
+    with open(path) as deck:
+        text = re.sub(r"\n\+", " ", deck.read())
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "XxMm":
+            model = next((w for w in words if re.fullmatch(r"sg13\w*_[np]mos\w*", w, re.I)), None)
+            if model is None:
+                continue
+            params = dict(w.lower().split("=", 1) for w in words if "=" in w)
+            kind = "n" if "_nmos" in model.lower() else "p"
+            drain, source = words[1], words[3]
+            for node, key in ((drain, "ad"), (source, "as")):
+                if node in pins:
+                    if key not in params:
+                        return None
+                    area[kind] += si(params[key]) * 1e12
+    return area
+
+
+def main(path, name):
+    layout = pya.Layout()
+    layout.read(path)
+    top = layout.cell(name) if name else layout.top_cell()
+    if top is None:
+        refuse(f"no cell {name} in {path}")
+    top.flatten(-1, True)
+
+    l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, top, []))
+
+    def drawn(number, datatype=0, label=None):
+        return l2n.make_layer(layout.layer(number, datatype), label)
+
+    activ, poly, psd, nwell, cont = drawn(1, 0, "activ"), drawn(5, 0, "poly"), drawn(14, 0, "psd"), \
+        drawn(31, 0, "nwell"), drawn(6, 0, "cont")
+    diff = activ - poly
+    layers = {
+        # p+ in an n-well: a junction (DP's drains and sources)
+        "pwell_junction": (diff & psd) & nwell,
+        # p+ outside the wells: substrate ties
+        "ptap": (diff & psd) - nwell,
+        # n+ in an n-well: well ties
+        "ntap": (diff - psd) & nwell,
+        # n+ outside the wells: a junction in the substrate (DN's drains and sources)
+        "nsub_junction": (diff - psd) - nwell,
+    }
+    for key, region in layers.items():
+        l2n.register(region, key)
+    poly_wire = poly - activ
+    l2n.register(poly_wire, "poly_wire")
+    metals = {metal: drawn(number, 0, metal) for metal, number in METALS}
+    labels = {metal: l2n.make_text_layer(layout.layer(number, 25), metal + "_label") for metal, number in METALS}
+    vias = {via: drawn(VIA_LAYERS[via], 0, via) for via in VIAS}
+
+    for region in list(layers.values()) + [poly_wire, nwell, cont] + list(metals.values()) + list(vias.values()):
+        l2n.connect(region)
+    for region in list(layers.values()) + [poly_wire, metals["Metal1"]]:
+        l2n.connect(cont, region)
+    # a well takes the net of its ntap; the substrate joins nothing
+    l2n.connect(nwell, layers["ntap"])
+    order = [metal for metal, _ in METALS]
+    for k, via in enumerate(VIAS):
+        l2n.connect(metals[order[k]], vias[via])
+        l2n.connect(vias[via], metals[order[k + 1]])
+    for metal, text in labels.items():
+        l2n.connect(metals[metal], text)
+    l2n.extract_netlist()
+
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    nets = {}
+    for net in circuit.each_net():
+        for label in (net.name or "").split(","):
+            if label:
+                nets.setdefault(label, []).append(net)
+    for net_name, found in nets.items():
+        shorted = [other for other in PINS + RAILS
+                   if other != net_name and any(other in (n.name or "").split(",") for n in found)]
+        if net_name in PINS + RAILS and shorted:
+            print(f"ring_check: {net_name} is drawn shorted to {', '.join(shorted)}")
+    pins = [pin for pin in PINS if pin in nets]
+    if not pins:
+        refuse(f"{path} has no {' or '.join(PINS)} label in {top.name}")
+    for rail in RAILS:
+        if rail not in nets:
+            refuse(f"{path} has no {rail} label in {top.name}")
+
+    print(f"ring_check of {top.name} in {path}: pins {', '.join(pins)}")
+
+    def of(net_names, key):
+        region = pya.Region()
+        for net_name in net_names:
+            for net in nets[net_name]:
+                region += l2n.shapes_of_net(net, layers[key] if key in layers else key, True)
+        return region.merged()
+
+    n_junctions = of(pins, "nsub_junction")
+    p_junctions = of(pins, "pwell_junction")
+    count_n, count_p = n_junctions.count(), p_junctions.count()
+    if count_n + count_p == 0:
+        refuse(f"no diffusion on {' or '.join(pins)} in {top.name}")
+
+    ntap_vdd, ptap_vss = of(["VDD"], "ntap"), of(["VSS"], "ptap")
+    ntap_holes, ptap_holes = ntap_vdd.holes(), ptap_vss.holes()
+    wells = pya.Region(top.begin_shapes_rec(layout.layer(31, 0))).merged()
+    vdd_well_holes = wells.interacting(ntap_vdd).holes()
+    p_wells = wells.interacting(p_junctions)
+
+    # COLLECTOR (OUTER) RINGS
+    n_outer = n_junctions.not_inside(ntap_holes) + n_junctions.not_inside(vdd_well_holes)
+    n_outer = n_outer.merged()
+    p_outer = p_junctions.interacting(p_wells.not_inside(ptap_holes))
+    # TIE (INNER) RINGS
+    n_inner = n_junctions.not_inside(ptap_holes)
+    p_inner = p_junctions.not_inside(ntap_holes)
+
+    # THE NETLIST'S JUNCTIONS ON THE PIN
+    netlist = globals().get("netlist") or os.environ.get("SIGNOFF_NETLIST", "")
+    um2 = layout.dbu ** 2
+    drawn_area = {"n": n_junctions.area() * um2, "p": p_junctions.area() * um2}
+    if netlist:
+        listed = netlist_areas(netlist, top.name, pins)
+        if listed is None:
+            refuse(f"{netlist} gives no ad or as for a MOS on {' or '.join(pins)}")
+        for kind in ("n", "p"):
+            print(f"{kind}_area_um2 = {drawn_area[kind]:.2f}")
+            print(f"{kind}_area_netlist_um2 = {listed[kind]:.2f}")
+            if abs(listed[kind] - drawn_area[kind]) > 0.01 * max(listed[kind], drawn_area[kind]):
+                refuse(f"{netlist} puts {listed[kind]:.2f} um2 of {kind}+ junction on {' or '.join(pins)}, "
+                       f"the GDS {drawn_area[kind]:.2f} um2: the check does not see every junction on the pin")
+    else:
+        print("ring_check: no netlist given (-rd netlist=... or $SIGNOFF_NETLIST), so the junction areas are not "
+              "compared with the extracted cell")
+
+    collector_missing = n_outer.count() + p_outer.count()
+    inner_missing = n_inner.count() + p_inner.count()
+    # junctions that lack either ring, each counted once
+    missing = (n_outer + n_inner).merged().count() + (p_outer + p_inner).merged().count()
+    for label, region in (("n+ on the pin without an n-well and ntap ring at VDD", n_outer),
+                          ("p+ on the pin whose well has no ptap ring at VSS", p_outer),
+                          ("n+ on the pin without a ptap ring at VSS", n_inner),
+                          ("p+ on the pin without an ntap ring at VDD", p_inner)):
+        for polygon in list(region.each())[:5]:
+            box = polygon.bbox().to_dtype(layout.dbu)
+            print(f"  {label}: {box.left:.2f}, {box.bottom:.2f} to {box.right:.2f}, {box.top:.2f}")
+    print(f"n_junctions = {count_n}")
+    print(f"p_junctions = {count_p}")
+    print(f"p_wells = {p_wells.count()}")
+    # closed rings of either kind, inner and outer together
+    print(f"ntap_rings_vdd = {sum(1 for polygon in ntap_vdd.each() if polygon.holes())}")
+    print(f"ptap_rings_vss = {sum(1 for polygon in ptap_vss.each() if polygon.holes())}")
+    print(f"collector_missing = {collector_missing}")
+    print(f"inner_missing = {inner_missing}")
+    print(f"missing = {missing}")
+    if missing:
+        sys.exit(1)
+
+
+main(gds, globals().get("cell", ""))  # noqa: F821
