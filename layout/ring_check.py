@@ -1,34 +1,14 @@
-# Collector-ring check of a drawn primary cell.
-#
-#     klayout -b -r layout/ring_check.py -rd gds=build/gds/brunt_primary.gds -rd cell=brunt_primary
-#
 # The kit's deck checks only how far each diffusion is from a tie (LU.a, LU.b), and no bench can show a parasitic
-# bipolar, so this traces the cell's nets from its port labels and looks at the rings round every junction on the
-# pin. A junction that a strike or an overdrive forward-biases injects minority carriers, which the receiver's and
-# the trigger's wells would collect as the parasitic thyristor of the latch-up reference (A Study of CMOS Device
-# Latch-up Model with Transient Radiation, sections 2.3 and 3.1). So:
+# bipolar. A junction on PAD or TM that a strike or an overdrive forward-biases injects minority carriers, which the
+# receiver's and the trigger's wells would collect as the parasitic thyristor of the latch-up reference (A Study
+# of CMOS Device Latch-up Model with Transient Radiation, sections 2.3 and 3.1). An n+ junction in the substrate
+# therefore needs an n-well ring with ntap on VDD round it, and a p+ junction's n-well a ptap ring on VSS round
+# it, each outside the junction's own tie ring.
 #
-#   - an n+ diffusion on PAD or TM in the substrate must lie in a hole of a closed ntap ring on VDD (its n-well
-#     ring is then closed too, and that is checked as well): the collector of the electrons it injects; and in a
-#     hole of a closed ptap ring on VSS, its own inner tie ring;
-#   - a p+ diffusion on PAD or TM in an n-well must lie in a hole of a closed ntap ring on VDD, its inner tie ring,
-#     and its whole well in a hole of a closed ptap ring on VSS: the collector of the holes it sends into the
-#     substrate through the vertical PNP.
-#
-# A ring is closed when its diffusion is: contacts, metal and wells do not close it. Nets run through diffusion,
-# Cont, poly and the metals to the labels; a ptap reaches VSS only through drawn metal, never through the
-# substrate, so a ring that nothing ties to its rail counts as missing.
-#
-# Scope: PAD and TM junctions only. The small TMI diodes of brunt_tmin (DSPT, DSNT) carry microamps through RTI's
-# 2 Mohm, and their nets are not looked at.
-#
-# The extracted netlist of the cell ($SIGNOFF_NETLIST under signoff, or -rd netlist=...) is read too: the drain and
-# source areas that it puts on the pin, for each of n and p MOS, must be the diffusion area judged here within 1%,
-# so that no junction on the pin escapes the check (a layer or a device this script does not know).
-#
-# Prints "name = number" lines, missing being the junctions on the pin that lack either ring. Exits 1 when a ring
-# is missing, and 2 when there is nothing to judge (no PAD or TM label, no VDD or VSS label, no diffusion on the
-# pin) or when the netlist's junctions on the pin are not those judged.
+# A ring counts only when its diffusion is closed and drawn metal ties it to its rail label; the substrate joins
+# nothing. The small TMI diodes of brunt_tmin (DSPT, DSNT) carry microamps through RTI's 2 Mohm and are not looked
+# at. The cell's netlist must put the same junction area on the pin as the GDS, so that no junction on the pin
+# escapes the check. Exit 1 is a missing ring; exit 2 is a cell that cannot be judged.
 import os
 import re
 import sys
@@ -195,8 +175,7 @@ def main(path, name):
                 refuse(f"{netlist} puts {listed[kind]:.2f} um2 of {kind}+ junction on {' or '.join(pins)}, "
                        f"the GDS {drawn_area[kind]:.2f} um2: the check does not see every junction on the pin")
     else:
-        print("ring_check: no netlist given (-rd netlist=... or $SIGNOFF_NETLIST), so the junction areas are not "
-              "compared with the extracted cell")
+        refuse("no netlist to compare the junctions with: give -rd netlist=... or run under signoff")
 
     collector_missing = n_outer.count() + p_outer.count()
     inner_missing = n_inner.count() + p_inner.count()
