@@ -11,8 +11,8 @@ from common import JMAX, box, cuts, filled_cuts, finish, label, layer, pcell, pl
 RE = {"w": "0.5u", "l": "41.66u", "b": "7"}
 RT = {"w": "0.5u", "l": "41.66u", "b": "7"}
 RH = {"w": "0.5u", "l": "41.6u", "b": "39"}
-CE, CH, CT = 14.0, 41.0, 10.0
-MSET = {"w": "10u", "l": "0.4u", "ng": "2"}
+CE, CH, CT = 14.0, 28.0, 10.0
+MSET = {"w": "20u", "l": "0.4u", "ng": "4"}
 MHN = {"w": "40u", "l": "0.45u", "ng": "4"}
 
 # FLOORPLAN
@@ -21,7 +21,7 @@ TRACKS = ["VSS", "VDD", "DET", "HOLD", "TRIG"]
 TRACK_Y0, TRACK_PITCH, TRACK_W = 2.4, 1.5, 0.8
 ROW_Y = 11.5
 STUB = 0.3
-WIDTH, HEIGHT = 120.0, 59.0
+WIDTH, HEIGHT = 107.0, 59.0
 
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUT_OF = dict(zip(STACK[1:], ["Via1", "Via2", "Via3", "Via4", "TopVia1"]))
@@ -151,7 +151,7 @@ for name, params, x, nets in (("RE", RE, 3.0, ("VDD", "DET")), ("RT", RT, 10.0, 
 
 # CAPACITORS
 # All bottom plates are on VSS, so one Metal5 plane carries them to the ring.
-X_COL = 93.0
+X_COL = 80.0
 mim_h = cap(CH, 49.0, 14.5)
 mim_t = cap(CT, X_COL, 21.0)
 mim_e = cap(CE, X_COL, mim_t.top + 1.8)
@@ -174,6 +174,7 @@ stub("DET", land.x, land.y)
 # MSET in its own n-well with an n-tie on VDD beside it.
 x, y = X_COL + 3.0, ROW_Y + 1.0
 source, gate, drains, active = mos("pmosHV", MSET, x, y)
+mset_drains = len(drains)
 tap(layout, top, "ntap1", x - 2.2, y, x - 1.2, y + 5.0)
 box(layout, top, "NWell", x - 2.44, y - 0.62, active.right + 0.62, active.top + 0.62)
 box(layout, top, "Metal1", x - 2.12, source.bottom, source.right, source.top)
@@ -214,10 +215,12 @@ for name, params in (("RE", RE), ("RT", RT), ("RH", RH)):
     print(f"brunt_timer {name}: body {leff:.2f} um by {w} um, {ohms[1360] / 1e6:.3f} Mohm typical, "
           f"{ohms[1020] / 1e6:.3f} to {ohms[1700] / 1e6:.3f} Mohm at the corners; at most {amps * 1e6:.2f} uA "
           f"at 1.8 V, against the PCell's Imax of 0.3 mA for this width")
-# MSET charges CH in about 8 ns; 0.6 mA is its peak at the fast corner, from a run of the extracted cell.
-peak = 0.6
-print(f"brunt_timer MSET drain: {peak} mA peak on a {STUB} um Metal2 stub, {peak / STUB:.2g} mA/um, "
-      f"{peak / STUB / JMAX['Metal2']:.2g} times the DC rule for 10 ns")
+# MSET charges HOLD to 90% of a 1.8 V rail in about 6 ns; 0.9 mA is its peak at the fast corner, from a run of
+# the extracted cell. Each drain strip has a stub of its own.
+peak = 0.9
+per_stub = peak / mset_drains
+print(f"brunt_timer MSET drain: {peak} mA peak over {mset_drains} Metal2 stubs of {STUB} um, "
+      f"{per_stub / STUB:.2g} mA/um, {per_stub / STUB / JMAX['Metal2']:.2g} times the DC rule for 10 ns")
 stack_ohm = sum(cuts(cut, count) for cut, count in plane_cuts.items())
 print(f"brunt_timer VSS plane to ring: {plane_cuts['Via1']} cuts a level, {stack_ohm * 1e3:.0f} mohm")
 print(f"brunt_timer: {WIDTH} um by {HEIGHT} um, {WIDTH * HEIGHT:.0f} um2")
