@@ -20,8 +20,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) @r.xdut.rbard[i]
-* The hold ends in a slow race at the NOR input whose time moves with the step: steps of 2 ns give within 0.5% of
-* 0.5 ns, and 20 ns steps 9% more, so the print step stays the bound.
+* With a hold node set short of the rail, the hold ended in a slow race at the NOR input whose time moved with the
+* step (2 ns steps within 0.5% of 0.5 ns ones, 20 ns steps 9% longer), so the print step stays the bound.
 tran 2n 5u
 let ICLAMP = @r.xdut.rbard[i]
 wrdata hold.txt ICLAMP
