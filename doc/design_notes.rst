@@ -112,6 +112,74 @@ resistance (rjundo and rwello) carries the current linearly above the knee. The 
 2.9, 2.5, 2.1 and 1.9 pF, against 1.8 at 300 fF. Both rows stay in ``signoff/pending`` as attempt 3 of 3 with these
 figures.
 
+**The kept primaries rested on one of two readings of the kit's card.** Each unit is drawn as one hv PCell of two
+20 um fingers round a shared drain, and the schematic says the same (w = 40 um, ng = 2). Magic extracts it as two
+single fingers, and the card gives two single fingers less bulk resistance than one ng = 2 instance. At a unit's
+share of 1.33 A at slow_hot, DN dropped 2.82 V as the ng = 2 instance and 2.51 V as two fingers, so the 4.29 V ND
+pad of the 54 and 49 units would have been near 4.6 V on the card's reading. We do not know which reading the
+silicon follows, so the primaries are now signed off on the pessimistic one. ``brunt_tools.netlist`` merges the
+fingers of each unit of Magic's extraction back into the schematic's ng = 2 instance, with the junction areas
+summed, and the configurations name that netlist (``extracted``). DC runs of one ng = 2 unit at slow_hot sized the
+cell again:
+
+.. list-table:: One ng = 2 unit at its share of 1.33 A, slow_hot (DC runs of single kit units)
+   :header-rows: 1
+
+   * - Units
+     - 49
+     - 54
+     - 60
+     - 64
+     - 68
+   * - DP drop
+     - 3.01 V
+     - 2.81 V
+     - 2.62 V
+     - 2.51 V
+     - 2.42 V
+   * - DN drop
+     - 2.82 V
+     - 2.65 V
+     - 2.48 V
+     - 2.39 V
+     - 2.31 V
+
+DP is now 64 units and DN 60, which keeps the cell's own row (2.55 V) on the ng = 2 reading: 2.51 V at slow_hot
+(``signoff run signoff/brunt_primary.toml``). Both readings of the kept cell, drawn cells extracted, 2 kV at
+slow_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reading
+     - PS pad
+     - ND pad
+     - PS gate
+     - ND gate
+     - TM PS junction
+     - TM ND junction
+   * - ng = 2, signed off (``signoff run signoff/brunt.toml``)
+     - 4.23 V
+     - 4.26 V
+     - 2.62 V
+     - 2.58 V
+     - 4.56 V
+     - 4.46 V
+   * - Magic's single fingers (``signoff sim -D own_netlist="" ... --corner slow_hot --at kv=2``)
+     - 3.93 V
+     - 4.00 V
+     - 2.61 V
+     - 2.58 V
+     - 4.20 V
+     - 4.18 V
+
+The pad rows hold under both. The cost is capacitance and noise: added_cap is 2295 fF and noise_ratio 4.36 at
+typical, against 1925 fF and 3.79 for the 54 and 49 units that Magic's reading had allowed. brunt_tmin keeps its 55
+units a side, because on the ng = 2 reading TM still stays under the 5 V junction rule (4.56 V) and its cell row
+under 3.0 V (2.78 V at slow_hot). The clamp's ten-finger units give the same rail on either reading (``clamp_on``
+at slow_hot, 1.601 V on the schematic and on the extracted fingers), because the bulk network carries none of its
+channel current.
+
 Secondary stage
 ---------------
 
@@ -165,6 +233,27 @@ Clamp trigger
   slow_hot: 1.87 to 2.37 us, with a sigma of 0.16 us. The ramp row's 20 samples at fast_cold cover the other place
   where matching matters, the NOR's trip point against the edge detector's lag. The clamp's 750 fingers and the
   primaries average their mismatch away, and the driver's large stages switch rail to rail.
+- **Mismatch in MSET shortened the hold.** With the rail driven to 2.5 V through 10 ohm, the clamp holds it near
+  0.85 V at fast_cold_fastpass. A 10 um MSET charged the 2.5 pF hold node only to about 0.51 V before the edge
+  detector closed it, so MHN sat in weak inversion against RT from the start, and TRIG crept up to the NOR's
+  threshold after HOLD had fallen by only about 45 mV. Eight fixed-seed samples gave 1.08 to 1.83 us there (sigma
+  0.25 us), and 1.13 to 2.71 us at slow. In the shortest sample HOLD was set at 0.504 V against 0.518 V nominal.
+  With the mismatch of one group of devices switched off at a time, that sample held 1.31 us without MSET's,
+  1.12 us without MHN's, 1.11 us without the resistors' and 1.08 us without the capacitors', so MSET's threshold,
+  through the level it left on HOLD, set the hold.
+- **MSET is now 20 um and CH 1.2 pF.** MSET charges HOLD to within 5% of the rail at every corner before DET closes
+  it, so its threshold no longer sets the hold. With CH still at 2.5 pF every sample at fast_cold_fastpass outlasted
+  the 5 us record and the mismatch row had nothing to compare, so CH is now 28 by 28 um. The hold is 3.28 us at
+  slow_hot and 3.78 us at fast_cold_fastpass, and outlasts the record at typical, slow and fast_cold. The eight
+  samples give 3.26 to 3.31 us at slow_hot and 3.74 to 3.82 us at fast_cold_fastpass (``signoff run
+  signoff/brunt.toml``), and ``hold_time_mismatch`` now samples both corners and keeps 1.3 us in every sample. The
+  old design's release moved with the simulator's step (1.30 us with 2 ns steps, 1.42 us with 20 ns steps); the
+  new one does not (3.7765 and 3.7766 us). The timer cell shrank from 120 by 59 um to 107 by 59 um.
+- **The rhigh bodies' capacitance is already at the terminals.** Magic leaves each rhigh body's capacitance on a
+  floating net of its own (about 24, 24 and 109 fF for RE, RT and RH). The kit's rhigh model puts the body's area
+  and perimeter capacitance at the two terminals, half at each, in the simulated instance: 16 fF at each end of RE
+  and RT and 80 fF at each end of RH (``signoff sim signoff/brunt.toml rhigh_body --corner typical``). DET, TRIG
+  and HOLD therefore carry it, and moving Magic's copy onto them would count it twice, so the floating copy stays.
 - **Retriggering under a sustained overvoltage is designed behaviour.** With the rail held at 2.5 V through 10 ohm
   (the hold row's drive, left on), the clamp releases after its first hold, the rail jumps towards 2 V, the edge
   detector takes the jump for a strike and the clamp turns on again. From then on it runs as a relaxation
@@ -225,6 +314,12 @@ cells extracted.
   transistors, hot, at 1.08 V, against its 200 nA limit, nearly all of it the clamp's subthreshold current.
 - The receiver's own bandwidth falls to 0.98 GHz with slow transistors, cold, and fast passives (``tia_bw``, which
   no row judges).
+- After the primaries were resized for the ng = 2 reading (64 and 60 units) and the timer's MSET and CH changed,
+  ``make crossings`` ran again at the ten crossings that remain outside ``signoff/brunt.toml``. Every row was met
+  except the two that are out of reach. The worst were the ND pad at 4.27 V, the PS gate at 2.63 V and the TM
+  junction at 4.57 V (slow and hot with slow passives), the hold at 3.15 us (slow transistors with fast passives,
+  cold), the pad leakage at 13.8 nA (sf, at the row's 85 C), the ramp at 0.040 mA (fs, cold) and the step at
+  0.073 V. The quiescent current, judged at typical alone, reached 149 nA with fast transistors, hot, at 1.08 V.
 
 Test-mode pin
 -------------
@@ -243,7 +338,21 @@ Layout
   run of each). The kit's card puts one rwello per instance, sized by the finger width, so two fingers in one
   instance share one well resistance that two devices each have. Sizing on the schematic therefore overstated the
   drop by about 0.26 V, and the extracted pad peak of attempt 3 at 64 and 58 units was only 4.05 V (ND, slow_hot).
-  We sized the kept design on the extracted cell instead, to 54 and 49 units and 4.29 V.
+  We sized the design on the extracted cell at first, to 54 and 49 units and 4.29 V. Which reading the silicon
+  follows is not known, so the primaries are now signed off on the ng = 2 reading, with 64 and 60 units (see the
+  primaries section).
+- **The primaries had tie rings of their own type only.** DP's well had an ntap ring and DN a ptap ring, which hold
+  the well and the substrate but carry majority carriers only. Pushed a diode drop beyond a rail on a powered part,
+  DN's drains inject electrons that nothing at VDD collected, and DP's well drives holes into the substrate
+  through the vertical PNP, the parasitic thyristor of "A Study of CMOS Device Latch-up Model with Transient
+  Radiation" (sections 2.3 and 3.1). DN and DNT now sit in an n-well ring with ntap at VDD, and the wells of DP and
+  DPT in a ptap ring at VSS, each outside the old ring and tied to its rail by a Metal2 or Metal3 track under the
+  pair. The pad capacitance moved from 1924.8 to 1925.6 fF (``cap`` at typical, 54 and 49 units).
+- **The inner tie rings were not closed.** The tie columns stop 0.4 um short of the bars for Cnt.b, which left a gap
+  in the diffusion at every column end. Our ring check (``layout/ring_check.py``), which traces the nets from the
+  labels and takes a ring only where its diffusion is closed, counted every primary drain as lacking its inner
+  ring. Short strips of Activ without contacts now close the gaps in the inner and outer rings alike, and both
+  cells pass the kit's deck.
 - **The primaries' pad wiring.** The first pad bus added 1116 fF, mostly sidewall between long pad and rail straps
   on the lower metals. Short stacks under teeth of their own net gave 860 fF, and teeth on TopMetal1 alone, 3 um
   apart, 739 fF. Spacings of 2, 5 and 8 um gave 795, 640 and 526 fF at 50, 65 and 123 mohm of pad path, and 3 um was
@@ -275,6 +384,16 @@ Benches
 - **HBM runs too slow for CI.** With a 20 ps print step an HBM run of the whole macro took 2 min 44 s, because
   ngspice bounds its internal step by the print step. A 200 ps print step gives 31 s with the same figures to four
   digits, since the step control still resolves every edge.
+- **CI outgrew a machine with 2 cores.** A clean-clone run took 171 CPU-minutes against 120. Nine in ten of the
+  HBM run's device evaluations were the clamp's 750 extracted fingers. The benches now simulate the clamp as the
+  schematic's 75 units of ten fingers, merged from Magic's extraction with their junctions summed, which gives the
+  fingers' figures within 0.3% (PS at slow_hot and 2 kV, gate 2.6179 against 2.6174 V and pad 4.2269 against
+  4.2268 V; hold at fast_cold_fastpass 1.416 against 1.412 us with the old timer). The HBM records take steps of up
+  to 2 ns once the strike has peaked, and the ramp of up to 50 ns, which moves the ramp's clamp peak by 0.2% at
+  fast_cold. One ``hbm_nd`` run at slow_hot and 2 kV (one ngspice process on an idle machine) took 104 s of CPU
+  with the old deck, 44 s with the larger steps in the tail and every figure the same to four digits, and 13 s
+  with the clamp's units in the final design. The hold bench keeps its 2 ns steps, because the old timer's release
+  moved with the step.
 - **A planted fault that crashes catches nothing.** Our first fault for the model's row wired the clamp's gate to
   TRIG in the top netlist. The transistors' pad then passed 20 V and ngspice stopped with "timestep too small" at
   slow, slow_hot and fast, so the model bench gave no value there, which signoff counts as an error and not as a

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before circuit work by reviewers who had only the specification, the plan and the locked
 limits. They worked concrete cases through it by hand and reported faults they could show. A second reading of the
 plan found five more cases (S1 to S5). The first landing was then reviewed in the same way, with single-corner runs
-and runs of single kit units (L1 to L7). This table keeps each finding, its fix and the bench or run that covers it.
-Where a fix belongs to a part that is not built yet, the case stands in ``signoff/pending``.
+and runs of single kit units (L1 to L7), and the drawn and extracted core once more, with a clean-clone CI run, a few
+single-corner runs and a reading of the drawn cells against their GDS and extracted netlists (M1 to M10). These
+tables keep each finding, its fix and the bench or run that covers it. Where a fix belongs to a part that is not
+built yet, the case stands in ``signoff/pending`` or is marked open.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +159,7 @@ Where a fix belongs to a part that is not built yet, the case stands in ``signof
      - Designed behaviour. After the first hold the clamp runs as a relaxation oscillator that keeps the rail
        below 2.0 V, with a period of 56 to 108 ns and a mean current near 150 mA, and lets go when the rail
        returns to the supply (design notes).
-     - ``make overdrive`` (the ``overdrive`` bench, 40 us, outside the rows)
+     - ``make overdrive`` (the ``overdrive`` bench, 16 us, outside the rows)
    * - L7
      - Margins at higher stress. The PS gate reached 2.98 V at 3 kV typical, and 4 kV at slow_hot passed the
        5 V junction rule.
@@ -165,3 +167,91 @@ Where a fix belongs to a part that is not built yet, the case stands in ``signof
      - The stretch rows stay printed at every corner. The wider clamp of the third attempt lowers the rail at
        slow_hot from 1.86 V to 1.68 V, which the drawn clamp metal partly takes back.
      - stretch rows of ``signoff run``
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A powered part whose PAD or TM is pushed a diode drop beyond a rail. Each primary array had a tie ring of
+       its own type only, which carries majority carriers. Nothing at VDD collected the electrons that DN's n+
+       drains inject, and nothing at VSS the holes from DP's well, the parasitic thyristor of "A Study of CMOS
+       Device Latch-up Model with Transient Radiation", sections 2.3 and 3.1.
+     - serious
+     - An n-well ring with ntap at VDD round DN and DNT and a ptap ring at VSS outside the wells of DP and DPT,
+       tied to their rails by tracks under the pair. The tie rings stay inside them and are now closed in
+       diffusion.
+     - row ``collector_rings`` of ``signoff/brunt_primary.toml`` and ``signoff/brunt_tmin.toml``
+       (``layout/ring_check.py``); the planted layout fault ``tests/faults/primary_dn_collector.patch``
+   * - M2
+     - The hold at fast_cold_fastpass with eight fixed seeds ran from 0.92 to 1.77 us, and sample 4 missed 1 us.
+       The mismatch row sampled slow_hot only.
+     - serious
+     - The shortest samples came from MSET's threshold, which set how far the hold node charged. MSET is 20 um
+       and CH 1.2 pF, so the hold node reaches the rail, and the row samples slow_hot and fast_cold_fastpass
+       with 1.3 us in every sample.
+     - ``hold_time_mismatch`` at both corners, ``hold_time``, ``ramp_clamp``, ``ramp_clamp_mismatch`` and
+       ``step_gate`` at every corner
+   * - M3
+     - Test mode at fast, 1.32 V and 85 C. The pad's net current of a few nA is the sum of about 50 nA of
+       leakages of both signs, so a damaged VSS-side junction leaking 25 nA more would still read within 20 nA.
+     - moderate
+     - The bench prints each part's current and their gross sum. The datasheet states what the screen can and
+       cannot see.
+     - ``testmode`` bench (``dp_na``, ``dn_na``, ``dsp_na``, ``dsn_na``, ``gross_na``)
+   * - M4
+     - ``tia_startup`` settled the receiver against the record's own last 5%, so a receiver settled at a wrong
+       point read 0 us.
+     - moderate
+     - The ramp deck prints the receiver's DC operating point at the supply, and the settling band sits round it.
+     - ``tia_startup`` row; ``tests/test_measure.py`` and ``tests/test_post.py`` with a wave settled away from
+       the operating point
+   * - M5
+     - ``driver_edge`` loaded GATE with the clamp's gates only, without its 24 pF of gate coupling.
+     - note
+     - The bench carries the 18 coupling caps as well.
+     - ``gate_rise`` of ``signoff/brunt_driver.toml``
+   * - M6
+     - ``sec_inst_ma`` divided DSN's current by DSP's count, and the README's density and melting figures and the
+       overdrive record length no longer matched the scripts.
+     - note
+     - Each side is divided by its own count. The figures are those that ``make layout`` and the benches print.
+     - ``tests/test_measure.py`` with unequal counts on the two sides; README
+   * - M7
+     - CI took 171 CPU-minutes, about 90 minutes of wall time on a machine with 2 cores, against 120.
+     - serious
+     - The clamp is simulated as the schematic's 75 units of ten fingers, built from Magic's extraction, which
+       gives the fingers' figures within 0.3% in a quarter of the time. The HBM records and the ramp take large
+       steps where nothing moves. No row, corner or sample was dropped.
+     - ``time bash .ci/run`` on a clean clone (README)
+   * - M8
+     - ND at slow_hot rested on one of two readings of the primaries. A two-finger unit drawn round a shared
+       drain is extracted as two single fingers, which drop about 0.3 V less at a unit's share of 1.33 A than the
+       ng = 2 instance that the kit's card describes.
+     - serious
+     - The primaries are signed off on the ng = 2 reading, an own netlist that make builds from Magic's
+       extraction, and were resized to 64 and 60 units. Both readings' pad peaks are in the design notes, and the
+       datasheet states the uncertainty.
+     - every HBM row on the ng = 2 netlist; ``primary_drop`` and ``tmin_drop``; a run with
+       ``-D own_netlist=""`` for Magic's reading
+   * - M9
+     - The adiabatic melting estimate used bulk aluminium at 25 C, and the clamp's picture shows only its top
+       metals.
+     - note
+     - Open. It comes with the drawn assembly, which prints every strap's estimate.
+     - open
+   * - M10
+     - The extracted timer and TM cell leave the rhigh bodies' capacitance on floating nets.
+     - note
+     - No change is needed. The kit's rhigh model already puts the body's capacitance at the two terminals, half
+       at each (16 fF at each end of RE and RT, 80 fF of RH, 32 fF of RTI and 16 fF of RTM), more than Magic's
+       floating copy. Moving Magic's copy onto the terminals would count it twice.
+     - ``rhigh_body`` bench of ``signoff/brunt.toml`` at typical

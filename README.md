@@ -37,11 +37,13 @@ land on it too.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the results table with every figure, the main curves,
 the Verilog-A model and the limitations. In short, at 2 kV HBM in the four modes the receiver gate stays within
-2.62 V of a rail and the pad below 4.29 V at every corner (`signoff run signoff/brunt.toml`, drawn cells extracted,
-secondary stage and receiver on schematic), and every binding row is met except added_cap (1925 fF against 300 fF)
-and noise_ratio (3.79 against 1.8). Those two are out of reach in this kit's hv junction model after three recorded
-attempts (design notes) and stay in `signoff/pending` with their best figures. The model's 2 kV PS pad peak agrees
-with the extracted transistors within 1.5% at every corner (same run, bench model).
+2.62 V of a rail and the pad below 4.26 V at every corner (`signoff run signoff/brunt.toml`, drawn cells extracted,
+secondary stage and receiver on schematic), and every binding row is met except added_cap (2295 fF against 300 fF)
+and noise_ratio (4.36 against 1.8). Those two are out of reach in this kit's hv junction model after three recorded
+attempts (design notes) and stay in `signoff/pending` with their figures. The primaries are signed off on the
+kit's card as it reads their two-finger units, the more pessimistic of two readings; the datasheet gives the other.
+The model's 2 kV PS pad peak agrees with the extracted transistors within 1.9% at every corner (same run, bench
+model).
 
 BRUNT has no digital logic. The test mode is a static transistor path through the driver's first stage, so the
 project has no logic bench, reset test or OpenROAD flow.
@@ -55,35 +57,47 @@ The plot above was written by `make hbm MODE=PS CORNER=typical KV=2` and copied 
 Each drawn cell has a KLayout script in layout/ and an analog configuration in signoff/ with DRC (the kit's deck),
 LVS (netgen) and capacitance extraction, and one row on the block alone. Every configuration ends in SIGNOFF PASS,
 and the figures below come from `signoff run` of each, on the extracted cell. Sizes, device counts and pictures are
-in the datasheet.
+in the datasheet. The primaries, the TM primaries and the clamp are simulated as the schematic's multi-finger
+instances: make runs `signoff extract` for Magic's netlist, and `brunt_tools.netlist` merges each unit's fingers
+into one instance with its junction areas summed (build/own). `-D own_netlist=""` on `signoff sim` runs Magic's
+fingers instead.
 
 | Cell | Row of its configuration | Worst figure |
 |---|---|---|
 | brunt_primary | forward drop at 1.33 A, at most 2.55 V | 2.51 V, slow_hot |
-| brunt_tmin | forward drop at 1.33 A, at most 3.0 V | 2.42 V, slow_hot |
+| brunt_primary | PAD junctions without their collector ring or tie ring, none | 0 |
+| brunt_tmin | forward drop at 1.33 A, at most 3.0 V | 2.78 V, slow_hot |
+| brunt_tmin | TM junctions without their collector ring or tie ring, none | 0 |
 | brunt_clamp | rail at 1.33 A, gate on the rail, at most 1.75 V | 1.60 V, slow_hot |
-| brunt_timer | TRIG low after a rail edge, at least 1.0 us | 11.2 us, slow_hot |
-| brunt_driver | TRIG to GATE at 90%, at most 50 ns | 6.5 ns, slow_hot |
+| brunt_timer | TRIG low after a rail edge, at least 1.0 us | 5.95 us, slow_hot |
+| brunt_driver | TRIG to GATE at 90% into the clamp's gates and coupling caps, at most 50 ns | 10.4 ns, slow_hot |
+
+The ring rows come from our own check, `layout/ring_check.py`, because the kit's deck checks only the distance to
+a tie. It traces the nets from the labels and requires every PAD or TM junction to sit in its own tie ring and,
+outside it, in a ring of the other type tied to the other rail (an n-well ring with ntap at VDD round DN and DNT,
+a ptap ring at VSS round the wells of DP and DPT).
 
 `make layout` prints the drawn resistance of each discharge path from the kit's typical sheet and cut resistances,
 and writes it beside the GDS for the top cell, which adds it in series with the extracted cells:
 
 | Path | Drawn |
 |---|---|
-| bond pad to the DP and DN drains | 52.6 and 55.7 mohm |
-| DP sources to VDD, DN sources to VSS | 32.2 and 33.2 mohm |
+| bond pad to the DP and DN drains | 47.6 and 49.2 mohm |
+| DP sources to VDD, DN sources to VSS | 30.3 and 31.0 mohm |
 | clamp, VDD taps to drains and sources to VSS taps | 9.3 and 11.3 mohm |
 | assembly straps from the clamp's taps to the primaries (not drawn, estimated) | 14 and 55 mohm |
 
 `make layout` also prints the current density of each strap at the strike's peak current. At the 2 kV peak the
 pad-path and rail metal carries up to 35 mA/um on TopMetal1 and 30 mA/um on TopMetal2, about
-twice the kit's DC rules (15 and 16 mA/um for 11 years at 105 C), and Metal1 drain straps carry up to 26 times
-their DC rule; at 4 kV these double. The DC rules bound nothing during a strike of 150 ns. The adiabatic limit does
+twice the kit's DC rules (15 and 16 mA/um for 11 years at 105 C), and Metal1 drain straps carry up to 30 times
+their DC rule (the TM primaries; 28 times in brunt_primary); at 4 kV these double. The DC rules bound nothing during a strike of 150 ns. The adiabatic limit does
 ("On-chip ESD protection design by using short-circuited stub for RF applications", section VI): at 4 kV the
-narrowest pad-path strap (0.26 um of Metal1) would melt only below 0.04 um, and a clamp stripe below 0.52 um of
-TopMetal2. The series resistor (rppd, 10 um wide) carries at most 32 mA at 2 kV (20 secondary instances at the HBM
-benches' 1.59 mA, NS at slow_hot, `signoff run`, extracted), 3.2 mA/um against the kit's
-1.2 mA/um DC rule, and about twice that at 4 kV.
+narrowest pad-path strap (0.26 um of Metal1) would melt only below 0.044 um, and a clamp stripe below 0.52 um of
+TopMetal2. These widths still take bulk aluminium's conductivity at 25 C. The design review (M9, open until the
+assembly is drawn) estimates that the kit's sheet resistance and its rise with temperature bring the Metal1 figure
+to about 0.084 um, a third of the drawn width. The series resistor (rppd, 10 um wide) carries at most 31 mA
+at 2 kV (20 secondary instances at the HBM benches' 1.56 mA, NS at slow_hot, `signoff run`, extracted), 3.1 mA/um
+against the kit's 1.2 mA/um DC rule, and about twice that at 4 kV.
 
 The layout pictures in the datasheet come from `make images`.
 
@@ -97,10 +111,12 @@ that passes without it:
 | tests/faults/clamp_gate_via.patch | the clamp's gate straps lose their via to the gate spine | LVS, signoff/brunt_clamp.toml |
 | tests/faults/secondary_dsn_gate.patch | DSN's gate label copied from DSP, so it reads VDD | testmode_pad, signoff/brunt.toml |
 | tests/faults/primary_rails_swapped.patch | the top netlist names the primary cell's rail ports in the wrong order | model_agreement, signoff/brunt.toml |
+| tests/faults/primary_dn_collector.patch | the line that draws DN's collector ring is lost | collector_rings, signoff/brunt_primary.toml |
 
-The last one moves the model's figure. The model is fitted from correctly wired blocks, so its pad peak parts from
-the transistors', which now return DP's current straight to VSS (at slow_hot 4.20 V against 2.64 V, an error of
-59%, `signoff sim` of bench model on a patched copy, drawn cells extracted).
+The third one moves the model's figure. The model is fitted from correctly wired blocks, so its pad peak parts from
+the transistors', which now return DP's current straight to VSS (at slow_hot 4.25 V against 2.69 V, an error of
+58%, `signoff run signoff/brunt.toml`, faults, drawn cells extracted). The last one leaves every DRC and LVS check
+clean, because a ring is only a wire to LVS; our ring check finds all 60 DN drains without their collector.
 
 ## Setting up and running the tests
 

@@ -31,22 +31,29 @@ The macro works from -20 to 85 C and has no trim.
 ## Operation
 
 **Normal operation.** With the part powered and TM low, the driver holds the clamp gate at VSS and the macro draws
-0.64 nA from the rail. The edge detector follows a supply ramp of 10 us with a lag of tens of millivolts and never
+0.66 nA from the rail. The edge detector follows a supply ramp of 10 us with a lag of tens of millivolts and never
 sets the hold node, so the clamp passes at most 0.046 mA during power-up. A 100 mV supply step of 1 ns lifts the
-clamp gate by at most 0.071 V. The primaries stay reverse biased with the pad at 0.6 V and load it with about
-1.9 pF (see the limitations).
+clamp gate by at most 0.070 V. The primaries stay reverse biased with the pad at 0.6 V and load it with about
+2.3 pF (see the limitations).
 
 **During a strike.** A strike on the pad is steered by a primary into a rail. In PS and ND mode it goes through the
 rail clamp to the grounded pin. In NS and PD mode it goes straight into the grounded rail through DN or DP. The
 edge detector (RE, CE, 0.3 us) sees the fast rail edge, MSET sets the hold node, MHN pulls TRIG low and the driver
-turns the clamp on. The clamp carries half the strike current 1.9 ns after the zap edge starts. The hold node (RH,
-CH) keeps the clamp on for at least 1.3 us, longer than the 150 ns decay of an HBM strike. The rail peaks at
-1.67 V at 2 kV (slow_hot), and the secondaries drop at most 1.03 V, so the receiver gate stays below 2.7 V.
+turns the clamp on. The clamp carries half the strike current 1.9 ns after the zap edge starts. MSET charges the hold node (RH, CH) to the rail, and it keeps the clamp on for at least 3.2 us, far longer than
+the 150 ns decay of an HBM strike. The rail peaks at 1.67 V at 2 kV (slow_hot), and the secondaries drop at most
+1.03 V, so the receiver gate stays below 2.7 V.
 
 **Test mode.** With TM high the NOR stage holds the clamp gate low, so that a tester can screen the pin and rail
 leakage for ESD damage. At 1.32 V and 85 C the macro draws at most 0.13 uA from the rail and the pad leaks at most
-5.1 nA at 0.6 V. TM reaches the NOR through RTI and CTI with a time constant of about 4.5 us. TM is pulled down by
+7.4 nA at 0.6 V. TM reaches the NOR through RTI and CTI with a time constant of about 4.5 us. TM is pulled down by
 RTM, so an unpowered part, or one whose TM floats, is protected. The HBM benches leave TM floating.
+
+The pad screen reads the net of leakages of both signs. At fast, 1.32 V and 85 C (`make testmode`), DP feeds
+28.5 nA and DSP 1.2 nA into the pad, while DN and DSN draw 11.9 and 10.4 nA out of it: 52 nA gross for a net of
+7.4 nA into the pad. A damaged junction on the VSS side (DN, DSN) must therefore leak more than about 27 nA extra
+before the pad reads above 20 nA, and one on the VDD side (DP, DSP) more than about 13 nA. The screen catches a
+large leak on either side but cannot tell a small one from the spread of healthy parts. The bench prints each
+part's current (dp_na, dn_na, dsp_na, dsn_na, signed as current out of the pad) and their gross sum.
 
 **Sustained overvoltage.** A supply held above 1.32 V by a source stiff enough to pass the clamp's current is
 treated as a strike that does not end. With the rail driven at 2.5 V through 10 ohm the clamp releases after its
@@ -66,65 +73,77 @@ at -20 C (fast_cold_fastpass), where the hold once missed its row.
 | Row | Limit | Worst figure | Corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
 | hbm gate, 2 kV, four modes | 3.0 V | 2.62 V (PS) | slow_hot | extracted | met | signoff run |
-| hbm pad peak, 2 kV, four modes | 4.5 V | 4.29 V (ND) | slow_hot | extracted | met | signoff run |
+| hbm pad peak, 2 kV, four modes | 4.5 V | 4.26 V (ND) | slow_hot | extracted | met | signoff run |
 | main_typical, 2 kV PS gate | 3.0 V | 2.50 V | typical | extracted | met | signoff run |
 | main_corners, 2 kV PS gate | 3.0 V | 2.62 V | slow_hot | extracted | met | signoff run |
-| added_cap, 0.6 V and 1 GHz | 300 fF | 1925 fF | typical | extracted | missed, out of reach after three attempts | signoff run |
+| added_cap, 0.6 V and 1 GHz | 300 fF | 2295 fF | typical | extracted | missed, out of reach after three attempts | signoff run |
 | ramp_clamp, 10 us ramp to 1.32 V | 1 mA | 0.046 mA | slow | extracted | met | signoff run |
-| ramp_clamp_mismatch, 20 samples | 1 mA | 0.040 mA | fast_cold | extracted | met | signoff run |
-| step_gate, 100 mV step of 1 ns | 0.3 V | 0.071 V | slow | extracted | met | signoff run |
-| hold_time, 2.5 V through 10 ohm | 1 us | 1.30 us | fast_cold_fastpass | extracted | met | signoff run |
-| noise_ratio, 1 GHz | 1.8 | 3.79 | typical | extracted | missed, out of reach after three attempts | signoff run |
-| testmode_rail, 1.32 V, 85 C | 3 uA | 0.13 uA | fast_cold | extracted | met | signoff run |
-| testmode_pad, 1.32 V, 85 C | 20 nA | 5.1 nA | fast_cold | extracted | met | signoff run |
-| quiescent | 200 nA | 0.64 nA | typical | extracted | met | signoff run |
-| tia_stability | 45 deg | 95.4 deg | typical | extracted | met | signoff run |
+| ramp_clamp_mismatch, 20 samples | 1 mA | 0.041 mA | fast_cold | extracted | met | signoff run |
+| step_gate, 100 mV step of 1 ns | 0.3 V | 0.070 V | slow | extracted | met | signoff run |
+| hold_time, 2.5 V through 10 ohm | 1 us | 3.28 us | slow_hot | extracted | met | signoff run |
+| noise_ratio, 1 GHz | 1.8 | 4.36 | typical | extracted | missed, out of reach after three attempts | signoff run |
+| testmode_rail, 1.32 V, 85 C | 3 uA | 0.13 uA | fast | extracted | met | signoff run |
+| testmode_pad, 1.32 V, 85 C | 20 nA | 7.4 nA | fast | extracted | met | signoff run |
+| quiescent | 200 nA | 0.66 nA | typical | extracted | met | signoff run |
+| tia_stability | 45 deg | 97.9 deg | typical | extracted | met | signoff run |
 | tia_startup | 1 us | 0 us | all | extracted | met | signoff run |
-| model_agreement, 2 kV PS pad | 10% | 1.48% | fast_cold | model against extracted | met | signoff run |
+| model_agreement, 2 kV PS pad | 10% | 1.83% | fast_cold | model against extracted | met | signoff run |
 | 4 kV gate (stretch) | 3.3 V | 3.10 V (PS) | slow_hot | extracted | met, gates nothing | signoff run |
-| added capacitance (stretch) | 200 fF | 1925 fF | typical | extracted | missed, gates nothing | signoff run |
+| added capacitance (stretch) | 200 fF | 2295 fF | typical | extracted | missed, gates nothing | signoff run |
 
-The pad rows leave 0.21 V of margin and the gate rows 0.38 V. At 4 kV the pad reaches 6.5 V, so a primary junction
+The pad rows leave 0.24 V of margin and the gate rows 0.38 V. At 4 kV the pad reaches 6.4 V, so a primary junction
 and its hv oxide then see more than the 5 V that we allow, although the gate stays within the 3.3 V stretch limit.
+
+**Two readings of the primaries.** Each primary unit is drawn as one hv PCell of two fingers round a shared drain.
+The kit's card gives that ng = 2 instance more bulk resistance than the two single fingers that Magic extracts,
+about 0.3 V more drop at a unit's share of 1.33 A, and we do not know which reading the silicon follows. Every
+figure above is on the pessimistic ng = 2 reading, for which the primaries were sized. On Magic's reading the
+2 kV pad peaks at slow_hot are 3.93 V (PS) and 4.00 V (ND) instead of 4.23 and 4.26 V, the gates move by less
+than 10 mV, and the TM junction peaks are 4.20 and 4.18 V instead of 4.56 and 4.46 V (`signoff sim -D
+own_netlist="" signoff/brunt.toml ... --corner slow_hot --at kv=2`). The pad capacitance is the same on both
+readings, because the junction areas are.
 
 The project adds its own rows for strikes on TM, with the pad floating, at every corner, and a mismatch run of the
 hold:
 
 | Row | Limit | Worst figure | Corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| hold_time_mismatch, 8 samples | 1 us | 1.87 us | slow_hot | extracted | met | signoff run |
+| hold_time_mismatch, 8 samples at slow_hot and fast_cold_fastpass | 1.3 us | 3.26 us | slow_hot | extracted | met | signoff run |
 | tm_ps_gate, TMI from either rail | 3.0 V | 1.65 V | slow_hot | extracted | met | signoff run |
-| tm_ps_junction | 5.0 V | 4.20 V | slow_hot | extracted | met | signoff run |
+| tm_ps_junction | 5.0 V | 4.56 V | slow_hot | extracted | met | signoff run |
 | tm_nd_gate, TMI from either rail | 3.0 V | 1.78 V | slow_hot | extracted | met | signoff run |
-| tm_nd_junction | 5.0 V | 4.18 V | slow_hot | extracted | met | signoff run |
+| tm_nd_junction | 5.0 V | 4.46 V | slow_hot | extracted | met | signoff run |
+
+The mismatch row keeps 1.3 us, 30% over the specification's 1 us, in every sample. At typical, slow and fast_cold
+the hold outlasts the bench's 5 us record.
 
 ## Curves
 
 The worst strikes at 2 kV are PS for the gate and ND for the pad, both at slow_hot (`make plots`, which runs
 `make hbm`; drawn cells extracted):
 
-| PS, slow_hot: gate 2.62 V, pad 4.18 V | ND, slow_hot: gate 2.59 V, pad 4.29 V |
+| PS, slow_hot: gate 2.62 V, pad 4.23 V | ND, slow_hot: gate 2.58 V, pad 4.26 V |
 |---|---|
 | ![](img/hbm_ps_slow_hot_2kv.png) | ![](img/hbm_nd_slow_hot_2kv.png) |
 
 The clamp with its trigger under 100 ns TLP pulses at typical, averaged from 5 to 15 ns (early) and from 70 to
 90 ns (late) after the pulse reaches it (`make plots`, which runs `make tlp DEV=clamp WINDOW=early`). The clamp
 holds the rail at 1.31 V at 1 A and 1.63 V at 2 A in both windows, with 0.30 ohm of slope. The windows differ only
-below 0.3 A, where the early window still sees the gate rising. The primary DP drops 2.01 V at 1 A and 3.09 V at
-2 A (late window, `make tlp DEV=primary WINDOW=late`).
+below 0.3 A, where the early window still sees the gate rising. The primary DP drops 2.04 V at 1 A and 3.14 V at
+2 A on the ng = 2 reading (late window, `make tlp DEV=primary WINDOW=late`).
 
 ![TLP of the clamp](img/tlp_clamp.png)
 
 The pad capacitance at 1 GHz against the pad's bias, with and without the macro, at typical (`make plots`). The
 receiver's own loop is active only within about 50 mV of its 0.6 V operating point, where the receiver alone shows
-a negative capacitance of -309 fF. The row's figure at 0.6 V is therefore 1925 fF, while the macro adds between
-1.66 and 1.84 pF at the other biases.
+a negative capacitance of -309 fF. The row's figure at 0.6 V is therefore 2295 fF, while the macro adds 2.22 and
+2.19 pF at 0 and 1.2 V.
 
 ![Pad capacitance against bias](img/pad_cap_bias.png)
 
 The receiver's input-referred noise current density against frequency, with and without the macro, at typical
-(`make plots`). At 1 GHz it is 40.8 against 10.8 pA/rtHz, a ratio of 3.79. The ratio is 1.45 at 100 MHz and
-passes the 1.8 limit near 150 MHz.
+(`make plots`). At 1 GHz it is 46.9 against 10.8 pA/rtHz, a ratio of 4.36. The ratio is 1.58 at 100 MHz and
+passes the 1.8 limit near 130 MHz.
 
 ![Noise against frequency](img/noise_freq.png)
 
@@ -152,12 +171,12 @@ between corners or runs.
 
 | Corner | Pad, model | Pad, transistors | Error | Gate, model | Gate, transistors |
 |---|---|---|---|---|---|
-| typical | 3.93 V | 3.96 V | 0.73% | 2.47 V | 2.50 V |
-| slow | 4.09 V | 4.08 V | 0.20% | 2.66 V | 2.59 V |
-| fast | 3.83 V | 3.86 V | 0.92% | 2.39 V | 2.40 V |
-| slow_hot | 4.20 V | 4.18 V | 0.51% | 2.61 V | 2.62 V |
-| fast_cold | 3.68 V | 3.73 V | 1.48% | 2.33 V | 2.38 V |
-| fast_cold_fastpass | 3.68 V | 3.73 V | 1.33% | 2.35 V | 2.37 V |
+| typical | 3.93 V | 3.98 V | 1.11% | 2.48 V | 2.50 V |
+| slow | 4.11 V | 4.11 V | 0.07% | 2.66 V | 2.59 V |
+| fast | 3.83 V | 3.88 V | 1.27% | 2.39 V | 2.40 V |
+| slow_hot | 4.25 V | 4.23 V | 0.56% | 2.66 V | 2.62 V |
+| fast_cold | 3.67 V | 3.73 V | 1.83% | 2.38 V | 2.38 V |
+| fast_cold_fastpass | 3.66 V | 3.73 V | 1.68% | 2.37 V | 2.37 V |
 
 All figures of this table come from `signoff run` (bench model, 2 kV PS, drawn cells extracted).
 
@@ -168,25 +187,33 @@ because the secondaries then conduct into the grounded rail.
 
 | Mode | Gate at 2 kV | Pad at 2 kV | Gate at 4 kV | Pad at 4 kV | Gate at 8 kV | Pad at 8 kV |
 |---|---|---|---|---|---|---|
-| PS | 2.61 V | 4.20 V | 3.14 V | 6.34 V | 3.98 V | 10.36 V |
-| NS | 0.90 V | 2.66 V | 0.95 V | 4.36 V | 1.03 V | 7.69 V |
-| PD | 0.97 V | 2.58 V | 1.03 V | 4.25 V | 1.13 V | 7.52 V |
-| ND | 2.56 V | 4.28 V | 3.06 V | 6.45 V | 3.89 V | 10.53 V |
+| PS | 2.66 V | 4.25 V | 3.15 V | 6.44 V | 4.00 V | 10.57 V |
+| NS | 0.89 V | 2.61 V | 0.95 V | 4.20 V | 1.03 V | 7.33 V |
+| PD | 0.97 V | 2.63 V | 1.04 V | 4.35 V | 1.13 V | 7.71 V |
+| ND | 2.62 V | 4.23 V | 3.06 V | 6.31 V | 3.90 V | 10.19 V |
 
 The table is the slow_hot part of `make sweep`, the worst of the three corners. Against the transistors at
-slow_hot the model gives the 2 kV PS pad within 0.5% and the ND pad within 0.3%, and the 4 kV PS gate 0.04 V high.
+slow_hot the model gives the 2 kV PS pad within 0.6% and the ND pad within 0.6%, and the 4 kV PS gate 0.05 V high.
 
 ![HBM sweep on the model](img/model_sweep.png)
 
 ## Layout
 
-| Cell | Size | Extracted devices |
-|---|---|---|
-| brunt_primary | 176 x 114 um | 206 hv fingers of 20 um |
-| brunt_tmin | 179 x 173 um | 222 hv fingers, 2 rhigh, 1 cap_cmim |
-| brunt_clamp | 118 x 243 um | 750 hv fingers of 20 um, 18 cap_cmim |
-| brunt_timer | 120 x 59 um | 6 hv fingers, 3 rhigh, 3 cap_cmim |
-| brunt_driver | 50 x 36 um | 45 hv fingers |
+| Cell | Size | Extracted devices | Simulated as |
+|---|---|---|---|
+| brunt_primary | 176 x 138 um | 248 hv fingers of 20 um | 124 units of two fingers (ng = 2) |
+| brunt_tmin | 179 x 177 um | 222 hv fingers, 2 rhigh, 1 cap_cmim | 110 units of two fingers and the rest as extracted |
+| brunt_clamp | 118 x 243 um | 750 hv fingers of 20 um, 18 cap_cmim | 75 units of ten fingers (ng = 10) and the caps |
+| brunt_timer | 107 x 59 um | 8 hv fingers, 3 rhigh, 3 cap_cmim | as extracted |
+| brunt_driver | 50 x 36 um | 45 hv fingers | as extracted |
+
+The primaries, the TM primaries and the clamp are simulated as the schematic's multi-finger instances, which make
+builds from Magic's extraction (`brunt_tools.netlist`) with each junction area summed, and the wiring capacitance
+kept. For the clamp the two readings give the same figures within 0.3%. The primaries and the TM primaries sit in
+double rings: their own tie ring inside, and outside it an n-well ring with ntap at VDD round DN and DNT, or a ptap
+ring at VSS round the wells of DP and DPT, which collects the minority carriers that a junction pushed beyond a
+rail injects. Our own check, `layout/ring_check.py`, traces the nets from the labels and fails a cell where a
+PAD or TM junction lacks either ring (row collector_rings of each cell's configuration).
 
 | brunt_primary | brunt_tmin | brunt_clamp | brunt_timer | brunt_driver |
 |---|---|---|---|---|
@@ -206,6 +233,10 @@ The secondary stage is not drawn, and the straps between the drawn cells are est
   drop is the model's straight line, not silicon's.
 - The hv model cards put the bulk network in series with every drain junction. The primaries therefore pass
   current in proportion to their width and capacitance, which sets the capacitance and noise rows below.
+- The card scales that bulk resistance with the finger count of an instance, so a two-finger unit reads about
+  0.3 V more drop as one ng = 2 instance than as the two fingers that Magic extracts. We sign off on the ng = 2
+  reading and give Magic's beside it (results). Neither reading is silicon's, and the pad figures carry that
+  uncertainty.
 - Extraction keeps capacitance only. The discharge path's metal resistance is computed from the drawn layers by
   the layout scripts, and the straps between the drawn cells are estimates.
 
@@ -216,13 +247,15 @@ the design notes:
 |---|---|---|---|---|---|
 | 1 | single-finger units, 2.5 and 2.3 mm, 10000 um clamp | 2854 fF | 5.21 | 4.23 V | schematic |
 | 2 | shared-drain units, 3.1 and 2.8 mm, 10000 um clamp | 2451 fF | 4.60 | 4.26 V | schematic |
-| 3 (kept) | shared-drain units, 2.2 and 2.0 mm, 15000 um clamp | 1925 fF | 3.79 | 4.29 V | extracted |
+| 3 | shared-drain units, 2.2 and 2.0 mm, 15000 um clamp, sized on Magic's reading | 1925 fF | 3.79 | 4.29 V | extracted |
+| 3 (kept) | shared-drain units, 2.6 and 2.4 mm, 15000 um clamp, sized on the ng = 2 reading | 2295 fF | 4.36 | 4.26 V | extracted |
 
 The pad row leaves the primaries about 2.2 V at 1.33 A, and through the hv bulk network that costs about 2 pF of
 junction. Even a clamp that held the rail at 0 V would leave the primaries only 4.3 V, about twice the current
 per fF that they have now, and about 1 pF. The series resistor's and the receiver's noise scale with the pad
 admittance that the primaries set, so the noise row follows the capacitance row. Both stay printed as unmet with
-their best figures (1925 fF and 3.79).
+their best figures (2295 fF and 4.36 on the ng = 2 reading that we sign off on; 1925 fF and 3.79 for the smaller
+primaries that Magic's reading had allowed).
 
 **The model.** The model covers the pad's strikes and the rail. It leaves out the TM pin's primaries and
 secondaries (a strike on TM is not modelled), the secondaries' capacitance (about 23 fF at the pad), diffusion
