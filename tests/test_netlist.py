@@ -43,30 +43,21 @@ def test_single_finger_devices_are_kept():
 
 
 # FAILURES
-def test_a_missing_finger_fails():
-    extracted = read("fingers_extracted.spice").replace(
-        "X3 VSS VSS PAD VSS sg13_hv_nmos ad=6.8p pd=40.68u as=3.8p ps=20.38u w=20u l=0.45u pre_layout=0\n", "")
+@pytest.mark.parametrize("old, new", [
+    # a finger lost
+    ("X3 VSS VSS PAD VSS sg13_hv_nmos ad=6.8p pd=40.68u as=3.8p ps=20.38u w=20u l=0.45u pre_layout=0\n", ""),
+    # a finger on other nets
+    ("X3 VSS VSS PAD VSS", "X3 VSS PAD PAD VSS"),
+    # a garbled number
+    ("ad=6.8p pd=40.68u as=3.8p ps=20.38u w=20u l=0.4u", "ad=6.8q pd=40.68u as=3.8p ps=20.38u w=20u l=0.4u"),
+    # a continuation line
+    (" pre_layout=0\nX1", "\n+ pre_layout=0\nX1"),
+])
+def test_a_broken_extraction_fails(old, new):
+    extracted = read("fingers_extracted.spice")
+    assert old in extracted
     with pytest.raises(NetlistError):
-        netlist.finger_units(extracted, read("fingers_schematic.spice"), "cell_a")
-
-
-def test_a_finger_on_other_nets_fails():
-    extracted = read("fingers_extracted.spice").replace("X3 VSS VSS PAD VSS", "X3 VSS PAD PAD VSS")
-    with pytest.raises(NetlistError):
-        netlist.finger_units(extracted, read("fingers_schematic.spice"), "cell_a")
-
-
-def test_a_garbled_number_fails():
-    extracted = read("fingers_extracted.spice").replace("ad=6.8p pd=40.68u as=3.8p ps=20.38u w=20u l=0.4u",
-                                                        "ad=6.8q pd=40.68u as=3.8p ps=20.38u w=20u l=0.4u")
-    with pytest.raises(NetlistError):
-        netlist.finger_units(extracted, read("fingers_schematic.spice"), "cell_a")
-
-
-def test_a_continuation_line_fails():
-    extracted = read("fingers_extracted.spice").replace(" pre_layout=0\nX1", "\n+ pre_layout=0\nX1")
-    with pytest.raises(NetlistError):
-        netlist.finger_units(extracted, read("fingers_schematic.spice"), "cell_a")
+        netlist.finger_units(extracted.replace(old, new), read("fingers_schematic.spice"), "cell_a")
 
 
 def test_a_missing_cell_fails():

@@ -78,20 +78,12 @@ def test_ramp_on_a_short_record_fails(tmp_path):
         post.ramp(tmp_path, 10e-6)
 
 
-def test_ramp_without_the_operating_point_fails(tmp_path):
+@pytest.mark.parametrize("rxin, log", [(0.6, "no operating point here\n"), (0.3, "rxin_dc = 6.000000e-01\n")])
+def test_ramp_without_its_operating_point_or_away_from_it_fails(tmp_path, rxin, log):
     time = np.linspace(0, 15e-6, 1501)
-    write_wrdata(tmp_path / "ramp.txt", {"time": time, "RXIN": np.full_like(time, 0.6),
+    write_wrdata(tmp_path / "ramp.txt", {"time": time, "RXIN": np.full_like(time, rxin),
                                          "ICLAMP": np.full_like(time, 1e-6)})
-    (tmp_path / "run.log").write_text("no operating point here\n")
-    with pytest.raises(WaveformError):
-        post.ramp(tmp_path, 10e-6)
-
-
-def test_ramp_settled_away_from_the_operating_point_fails(tmp_path):
-    time = np.linspace(0, 15e-6, 1501)
-    write_wrdata(tmp_path / "ramp.txt", {"time": time, "RXIN": np.full_like(time, 0.3),
-                                         "ICLAMP": np.full_like(time, 1e-6)})
-    (tmp_path / "run.log").write_text("rxin_dc = 6.000000e-01\n")
+    (tmp_path / "run.log").write_text(log)
     with pytest.raises(WaveformError):
         post.ramp(tmp_path, 10e-6)
 
