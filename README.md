@@ -134,6 +134,10 @@ with OpenVAF, runs the tests of the waveform measurements, the model fits and th
 on every configuration in `signoff/`, and prints `signoff/pending`. CI runs the same through `.ci/run`, which also
 runs `make blocks`.
 
+On a clean clone of commit 500ed79 with an empty HOME, `time bash .ci/run` took 24.7 minutes of wall time and
+81 CPU-minutes of user time on 8 cores, against the 120 CPU-minutes that a machine with 2 cores can give CI. The
+longest single step is the kit's DRC of brunt_clamp, about 10 minutes on one thread.
+
 | Command | What it does |
 |---|---|
 | `make hbm MODE=ND CORNER=slow KV=2` | one strike, prints its figures and writes a PNG of pad, rail and gate voltage and clamp current |
