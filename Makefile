@@ -38,8 +38,8 @@ build/gds/%.gds: layout/%.py $(wildcard layout/common.py)
 
 # OWN EXTRACTED NETLISTS
 # The primaries are signed off as the kit's card reads each two-finger unit, one ng = 2 instance, which drops
-# more than the two single fingers that Magic extracts. signoff extract writes Magic's netlist, and
-# brunt_tools.netlist merges each unit's fingers back into one instance.
+# more than the two single fingers that Magic extracts, and the clamp is simulated as its ten-finger units.
+# signoff extract writes Magic's netlist, and brunt_tools.netlist merges each unit's fingers back into one instance.
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
 	signoff extract -D own_netlist="" signoff/$*.toml $*
 

@@ -9,7 +9,7 @@ class NetlistError(RuntimeError):
 
 
 # READING
-def _value(text):
+def value(text):
     """A SPICE number with an optional scale suffix."""
     match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
     if not match:
@@ -35,8 +35,8 @@ def devices(text, cell):
         for field in fields[6:]:
             if "=" not in field:
                 raise NetlistError(f"{cell}: unread field '{field}' in '{line}'")
-            key, value = field.split("=", 1)
-            params[key.lower()] = value
+            key, text = field.split("=", 1)
+            params[key.lower()] = text
         for key in ("w", "l"):
             if key not in params:
                 raise NetlistError(f"{cell}: '{line}' has no {key}")
@@ -47,7 +47,7 @@ def devices(text, cell):
 
 # MULTI-FINGER UNITS
 def _unit_key(device, width):
-    return (device["model"], round(_value(device["params"]["l"]) * 1e9), round(width * 1e9), device["g"],
+    return (device["model"], round(value(device["params"]["l"]) * 1e9), round(width * 1e9), device["g"],
             device["b"], frozenset((device["d"], device["s"])))
 
 
@@ -55,12 +55,12 @@ def units_wanted(schematic, cell):
     """The schematic's multi-finger instances: for each kind, its finger count, drain and source, and how many."""
     wanted = {}
     for device in devices(schematic, cell)[0]:
-        fingers = int(_value(device["params"].get("ng", "1")))
+        fingers = int(value(device["params"].get("ng", "1")))
         if fingers < 2:
             continue
-        if _value(device["params"].get("m", "1")) != 1:
+        if value(device["params"].get("m", "1")) != 1:
             raise NetlistError(f"{cell}: {device['name']} has m other than 1")
-        key = _unit_key(device, _value(device["params"]["w"]) / fingers)
+        key = _unit_key(device, value(device["params"]["w"]) / fingers)
         entry = wanted.setdefault(key, {"fingers": fingers, "d": device["d"], "s": device["s"], "count": 0})
         if entry["fingers"] != fingers or (entry["d"], entry["s"]) != (device["d"], device["s"]):
             raise NetlistError(f"{cell}: {device['name']} differs from the other units of its kind")
@@ -73,7 +73,7 @@ def _side(device, net):
     params = device["params"]
     end = "d" if device["d"] == net else "s"
     try:
-        return _value(params["a" + end]), _value(params["p" + end])
+        return value(params["a" + end]), value(params["p" + end])
     except KeyError as error:
         raise NetlistError(f"{device['name']} has no junction {error}") from error
 
@@ -83,8 +83,8 @@ def merged(fingers, drain, source):
     first = fingers[0]
     ad, pd = (sum(values) for values in zip(*(_side(finger, drain) for finger in fingers)))
     area_s, ps = (sum(values) for values in zip(*(_side(finger, source) for finger in fingers)))
-    width = sum(_value(finger["params"]["w"]) for finger in fingers)
-    extra = " ".join(f"{key}={value}" for key, value in first["params"].items()
+    width = sum(value(finger["params"]["w"]) for finger in fingers)
+    extra = " ".join(f"{key}={text}" for key, text in first["params"].items()
                      if key not in ("w", "l", "ad", "as", "pd", "ps", "ng", "m"))
     return (f"{first['name']} {drain} {first['g']} {source} {first['b']} {first['model']} w={width:.6g} "
             f"l={first['params']['l']} ng={len(fingers)} ad={ad:.6g} as={area_s:.6g} pd={pd:.6g} "
@@ -103,7 +103,7 @@ def finger_units(extracted, schematic, cell):
     found, lines = devices(extracted, cell)
     fingers = {}
     for device in found:
-        key = _unit_key(device, _value(device["params"]["w"]))
+        key = _unit_key(device, value(device["params"]["w"]))
         if key in wanted:
             fingers.setdefault(key, []).append(device)
     replace, drop = {}, set()

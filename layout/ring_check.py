@@ -10,10 +10,12 @@
 # at. The cell's netlist must put the same junction area on the pin as the GDS, so that no junction on the pin
 # escapes the check. Exit 1 is a missing ring; exit 2 is a cell that cannot be judged.
 import os
-import re
 import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from brunt_tools.netlist import NetlistError, devices, value  # noqa: E402
 
 PINS = ("PAD", "TM")
 RAILS = ("VDD", "VSS")
@@ -29,39 +31,21 @@ def refuse(reason):
     sys.exit(2)
 
 
-SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-
-
-def si(text):
-    number, suffix = re.fullmatch(r"([-+0-9.eE]+?)([fpnum]?)", text).groups()
-    return float(number) * SI[suffix]
-
-
 def netlist_areas(path, name, pins):
     """Drain and source area in um2 that the cell's netlist puts on the pins, for n and p MOS."""
-    area, inside = {"n": 0.0, "p": 0.0}, False
-    with open(path) as deck:
-        text = re.sub(r"\n\+", " ", deck.read())
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == name
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "XxMm":
-            model = next((w for w in words if re.fullmatch(r"sg13\w*_[np]mos\w*", w, re.I)), None)
-            if model is None:
-                continue
-            params = dict(w.lower().split("=", 1) for w in words if "=" in w)
-            kind = "n" if "_nmos" in model.lower() else "p"
-            drain, source = words[1], words[3]
-            for node, key in ((drain, "ad"), (source, "as")):
+    try:
+        with open(path) as deck:
+            found, _ = devices(deck.read(), name)
+        area = {"n": 0.0, "p": 0.0}
+        for device in found:
+            kind = "n" if "_nmos" in device["model"] else "p"
+            for node, key in ((device["d"], "ad"), (device["s"], "as")):
                 if node in pins:
-                    if key not in params:
+                    if key not in device["params"]:
                         return None
-                    area[kind] += si(params[key]) * 1e12
+                    area[kind] += value(device["params"][key]) * 1e12
+    except (OSError, NetlistError) as error:
+        refuse(f"cannot read the MOS of {name} in {path}: {error}")
     return area
 
 
