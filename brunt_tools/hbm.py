@@ -1,5 +1,7 @@
 import glob
 import os
+import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -33,12 +35,32 @@ def arguments(argv, parse, usage):
     return values, (0 if check_only else None)
 
 
-def simulate(bench, corner, out=None, options=()):
-    """signoff sim of one bench at one corner, into out or signoff's own folder; its exit status."""
+def simulate(bench, corner, out=None, options=(), log=None):
+    """signoff sim of one bench at one corner, into out or signoff's own folder; its exit status.
+
+    With log, signoff's output goes to that file instead of the terminal.
+    """
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *options]
     if out:
         command += ["--out", out]
-    return subprocess.run(command).returncode
+    if log is None:
+        return subprocess.run(command).returncode
+    with open(log, "w") as handle:
+        return subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT).returncode
+
+
+def run_errors(folder):
+    """Fail where the run's ngspice log is missing or reports an error or an aborted analysis."""
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error}") from error
+    pattern = re.compile(r"^\s*error\b|aborted|timestep too small", re.I)
+    found = [line.strip() for line in lines if pattern.search(line)]
+    if found:
+        raise WaveformError(f"{path}: {found[0]}")
 
 
 def one_record(runs, bench, corner, name):
@@ -99,25 +121,37 @@ def main(argv):
         return status
     mode, corner, kv = values
 
+    # SIMULATION
+    # signoff sim lists every row whose figure the bench prints, whatever kV the row names, and exits with 1
+    # when any of them is missed. Its output goes to a log, and the run is judged by its own record and log.
     bench = f"hbm_{mode}"
-    status = simulate(bench, corner, options=["--at", f"kv={kv}"])
-    if status != 0:
-        return status
+    stem = f"build/hbm/hbm_{mode}_{corner}_{kv:g}kv"
+    runs = f"{stem}.runs"
+    log = f"{stem}.log"
+    shutil.rmtree(runs, ignore_errors=True)
+    os.makedirs("build/hbm", exist_ok=True)
+    status = simulate(bench, corner, out=runs, options=["--at", f"kv={kv}"], log=log)
+
+    # FIGURES
     try:
-        record = one_record(f"build/signoff/brunt.sim.{bench}", bench, corner, "hbm.txt")
+        if status not in (0, 1):
+            raise WaveformError(f"signoff sim exited with status {status}")
+        record = one_record(runs, bench, corner, "hbm.txt")
+        run_errors(os.path.dirname(record))
         waves = read_wrdata(record, HBM_COLUMNS)
         count = secondary_instances(os.path.join(os.path.dirname(record), "cells.spice"))
         figures = measure.hbm_figures(waves, mode, count)
     except WaveformError as error:
-        print(f"error: {error}", file=sys.stderr)
+        print(f"error: {error}; signoff sim's output is in {log}", file=sys.stderr)
         return 1
 
+    print(f"{mode.upper()} {kv:g} kV HBM at {corner}, drawn cells extracted, figures of this strike alone")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    os.makedirs("build/hbm", exist_ok=True)
-    path = f"build/hbm/hbm_{mode}_{corner}_{kv:g}kv.png"
+    path = f"{stem}.png"
     plot(waves, figures, f"{mode.upper()} {kv:g} kV HBM at {corner}, drawn cells extracted", path)
     print(f"plot: {path}")
+    print(f"signoff sim: status {status}, output in {log}")
     return 0
 
 

@@ -140,7 +140,7 @@ longest single step is the kit's DRC of brunt_clamp, about 10 minutes on one thr
 
 | Command | What it does |
 |---|---|
-| `make hbm MODE=ND CORNER=slow KV=2` | one strike, prints its figures and writes a PNG of pad, rail and gate voltage and clamp current |
+| `make hbm MODE=ND CORNER=slow KV=2` | one strike, prints its figures and writes a PNG of pad, rail and gate voltage and clamp current, with signoff's output in a log beside it in build/hbm |
 | `make noise` | the noise bench at typical |
 | `make testmode` | the test-mode leakage bench at fast, 1.32 V and 85 C |
 | `make layout` | the GDS of every drawn cell in build/gds, with the drawn path resistance and current density |
@@ -153,6 +153,10 @@ longest single step is the kit's DRC of brunt_clamp, about 10 minutes on one thr
 | `make sweep` | 0.5 to 8 kV in the four modes on the model, fitted at typical, slow_hot and fast, and doc/img/model_sweep.png |
 | `make plots` | the datasheet's curves in doc/img: pad capacitance against bias, noise against frequency, the worst strikes and the clamp's TLP |
 | `make tlp DEV=clamp WINDOW=early` | 100 ns TLP pulses from 50 ohm into the clamp, the primary or a 10 ohm load, prints the I-V averaged over the early or late window and writes a PNG (CORNER=typical by default) |
+
+`signoff sim` lists every row whose figure a bench prints, whatever kV the row names, so a 2 kV strike also lists
+the 4 kV stretch rows, judged on its 2 kV figures. `make hbm` therefore prints only its own figures of the strike
+and leaves signoff's row verdicts in the log.
 
 ## Layout of the project
 
