@@ -141,6 +141,23 @@ a negative capacitance of -309 fF. The row's figure at 0.6 V is therefore 2295 f
 
 ![Pad capacitance against bias](img/pad_cap_bias.png)
 
+Most of the added figure is the primaries, but not all of it. The receiver's input is inductive at 1 GHz, and Rs in
+front of it changes how it reads at the pad. The bench `cap_split`, which no row judges, loads four pads at 0.6 V
+and 1 GHz with the method of the added_cap row (`signoff sim signoff/brunt.toml cap_split --corner typical`, drawn
+cells extracted, secondary stage and receiver schematic):
+
+| Pad loaded with | Pad capacitance | Added against the receiver alone |
+|---|---|---|
+| the receiver alone | -309 fF | |
+| the whole macro and the receiver | 1986 fF | 2295 fF |
+| the macro without its primaries (Rs, the secondary diodes and their rail straps) and the receiver | -170 fF | 139 fF |
+| Rs alone in front of the receiver | -180 fF | 129 fF |
+
+The primaries with their pad bus therefore add 2157 fF and the secondary diodes 10 fF, while 129 fF is the
+receiver's own input read through the 60 ohm of Rs. The primaries sit in parallel with the rest at the pad, so
+their part is exactly the difference of the second and third rows. With this Rs and secondary stage, 139 fF stay whatever
+the primaries are, which leaves them 161 fF of the specification's 300 fF.
+
 The receiver's input-referred noise current density against frequency, with and without the macro, at typical
 (`make plots`). At 1 GHz it is 46.9 against 10.8 pA/rtHz, a ratio of 4.36. The ratio is 1.58 at 100 MHz and
 passes the 1.8 limit near 130 MHz.
@@ -258,10 +275,10 @@ their best figures (2295 fF and 4.36 on the ng = 2 reading that we sign off on; 
 primaries that Magic's reading had allowed).
 
 **The model.** The model covers the pad's strikes and the rail. It leaves out the TM pin's primaries and
-secondaries (a strike on TM is not modelled), the secondaries' capacitance (about 23 fF at the pad), diffusion
-charge and temperature dependence, so it is valid only at the corner it was fitted at. The rail capacitance is
-fitted above 0.9 V, where the driver holds the clamp gate, and is about twice the true value below it. The model
-is not a noise model.
+secondaries (a strike on TM is not modelled), the secondaries' capacitance (about 10 fF at the pad, bench
+`cap_split` at typical), diffusion charge and temperature dependence, so it is valid only at the corner it was
+fitted at. The rail capacitance is fitted above 0.9 V, where the driver holds the clamp gate, and is about twice
+the true value below it. The model is not a noise model.
 
 **Sustained overvoltage.** The clamp treats a supply held above its rating as a strike that goes on, and holds the
 rail near 1 V to 2 V while the source can pass its current (see operation). The clamp is not rated for that current
