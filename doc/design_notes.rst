@@ -112,6 +112,13 @@ resistance (rjundo and rwello) carries the current linearly above the knee. The 
 2.9, 2.5, 2.1 and 1.9 pF, against 1.8 at 300 fF. Both rows stay in ``signoff/pending`` as attempt 3 of 3 with these
 figures.
 
+Each attempt has a record of its own, which the locked added_cap and noise_ratio rows name as their three attempts:
+`attempt 1 <attempts/hv_primaries_1.md>`_, `attempt 2 <attempts/hv_primaries_2.md>`_ and
+`attempt 3 with the design kept <attempts/hv_primaries_3.md>`_. Each gives the primaries and clamp tried, added_cap
+and noise_ratio at typical and the worst 2 kV pad peak with the run and commit that made each figure, says plainly
+where the history names no run, and gives why the rows stay unmet. The figures of attempts 1 and 3 were run again
+on their own commits, and those of attempt 2, which no commit holds, on a reconstruction of its pad load.
+
 **The kept primaries rested on one of two readings of the kit's card.** Each unit is drawn as one hv PCell of two
 20 um fingers round a shared drain, and the schematic says the same (w = 40 um, ng = 2). Magic extracts it as two
 single fingers, and the card gives two single fingers less bulk resistance than one ng = 2 instance. At a unit's

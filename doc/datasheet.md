@@ -257,8 +257,9 @@ The secondary stage is not drawn, and the straps between the drawn cells are est
 - Extraction keeps capacitance only. The discharge path's metal resistance is computed from the drawn layers by
   the layout scripts, and the straps between the drawn cells are estimates.
 
-**Rows out of reach.** Three recorded attempts at the trade between the pad row and the capacitance row are in
-the design notes:
+**Rows out of reach.** Three attempts at the trade between the pad row and the capacitance row are recorded one
+a file in doc/attempts, with the runs that made their figures, and summed up in the design notes. The table gives
+the worst figure over the corners as each was first recorded:
 
 | Attempt | Design | added_cap | noise_ratio | Pad peak | Netlist |
 |---|---|---|---|---|---|
