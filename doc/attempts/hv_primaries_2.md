@@ -3,8 +3,8 @@
 ## Design
 
 A unit of two fingers round a shared drain has one drain junction for two channels, so it passes more current per
-fF than a single finger. We also spent most of the pad row's margin and sized the primaries to a bond-pad peak near
-4.3 V at the worst corner.
+fF than a single finger. We sized the primaries to a bond-pad peak near 4.3 V at the worst corner, which spends the
+pad row's margin down to about 0.2 V, as attempt 1 had.
 
 | Part | Design |
 |---|---|
