@@ -8,14 +8,18 @@
 # A ring counts only when its diffusion is closed and drawn metal ties it to its rail label; the substrate joins
 # nothing. The small TMI diodes of brunt_tmin (DSPT, DSNT) carry microamps through RTI's 2 Mohm and are not looked
 # at. The cell's netlist must put the same junction area on the pin as the GDS, so that no junction on the pin
-# escapes the check. Exit 1 is a missing ring; exit 2 is a cell that cannot be judged.
+# escapes the check. Exit 1 is a missing ring or one that no drawn metal joins to its rail; exit 2 is a cell that
+# cannot be judged.
+import json
 import os
+import subprocess
 import sys
 
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from brunt_tools.netlist import NetlistError, devices, value  # noqa: E402
+from brunt_tools.rings import UNMET, RingError, kit_values  # noqa: E402
 
 PINS = ("PAD", "TM")
 RAILS = ("VDD", "VSS")
@@ -24,6 +28,12 @@ METALS = [("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50), ("Metal
           ("TopMetal2", 134)]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 VIA_LAYERS = {"Via1": 19, "Via2": 29, "Via3": 49, "Via4": 66, "TopVia1": 125, "TopVia2": 133}
+# typical sheet (RPSQ) and cut (RPV) resistances of the kit's interconnect stack
+ITF = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "parasitics", "itf",
+                   "sg13g2_typ.itf")
+# A point of a ring is one pixel of its Metal1 over a contact. Points are first taken one in each square of
+# SAMPLE_UM, then more closely round the worst few.
+PIXEL_UM, SAMPLE_UM = 0.5, 4.0
 
 
 def refuse(reason):
@@ -181,8 +191,119 @@ def main(path, name):
     print(f"collector_missing = {collector_missing}")
     print(f"inner_missing = {inner_missing}")
     print(f"missing = {missing}")
-    if missing:
+    status = resistance(layout, top, l2n, nets, layers, metals, vias, n_junctions, p_junctions)
+    if missing or status:
         sys.exit(1)
+
+
+# RING RESISTANCE
+# Each ring's worst point to its rail's port, the label's metal under its pin shape (datatype 2), through the
+# drawn metal of the rail's net alone, with the kit's typical sheet and cut resistances. The rings are found in
+# the diffusion whatever their net: an ntap ring round n+ junctions is a collector and round p+ junctions a tie,
+# a ptap ring the other way round. A ring whose metal does not reach its rail's port reads as unmet.
+# brunt_tools.rings solves the network (it needs scipy, which KLayout's Python lacks), from the shapes written to
+# a file.
+RING_KINDS = {("ntap", "n"): ("nwell_collector", "collector", "VDD"), ("ntap", "p"): ("ntap_tie", "tie", "VDD"),
+              ("ptap", "p"): ("ptap_collector", "collector", "VSS"), ("ptap", "n"): ("ptap_tie", "tie", "VSS")}
+
+
+def boxes(region, dbu):
+    """Non-overlapping boxes in um of a Manhattan region."""
+    found = []
+    for polygon in region.merged().decompose_trapezoids_to_region().each():
+        if not polygon.is_box():
+            refuse(f"a shape that is not Manhattan near {polygon.bbox().to_dtype(dbu)}")
+        box = polygon.bbox().to_dtype(dbu)
+        found.append([round(box.left, 4), round(box.bottom, 4), round(box.right, 4), round(box.top, 4)])
+    return found
+
+
+def resistance(layout, top, l2n, nets, layers, metals, vias, n_junctions, p_junctions):
+    dbu = layout.dbu
+    try:
+        with open(ITF) as handle:
+            sheet, cut = kit_values(handle.read())
+    except (OSError, RingError) as error:
+        refuse(f"cannot read the kit's sheet and cut resistances in {ITF}: {error}")
+    contacts = pya.Region(top.begin_shapes_rec(layout.layer(6, 0))).merged()
+    junctions = {"n": n_junctions, "p": p_junctions}
+
+    # RINGS IN THE DIFFUSION
+    rings = {"VDD": [], "VSS": []}
+    for (tap, kind), (name, role, rail) in RING_KINDS.items():
+        if junctions[kind].is_empty():
+            continue
+        enclosed = pya.Region()
+        found = []
+        for polygon in layers[tap].merged().each():
+            ring = pya.Region()
+            ring.insert(polygon)
+            holes = ring.holes()
+            if junctions[kind].interacting(holes).is_empty():
+                continue
+            enclosed += holes
+            points = contacts.interacting(ring)
+            found.append(boxes(points, dbu) if not points.is_empty() else [])
+        for k, points in enumerate(found):
+            label = name if k == 0 else f"{name}_{k + 1}"
+            entry = {"name": label, "role": role, "points": points}
+            if not points:
+                entry["missing"] = "no contact on the ring"
+            rings[rail].append(entry)
+        lacking = junctions[kind].not_inside(enclosed.merged()).count()
+        if lacking:
+            rings[rail].append({"name": name if not found else f"{name}_lacking", "role": role, "points": [],
+                                "missing": f"{lacking} {kind}+ junctions on the pin sit in no such ring"})
+
+    # RAIL NETS AND PORTS
+    rails = []
+    for rail in RAILS:
+        shapes = {}
+        for layer_name, region in list(metals.items()) + list(vias.items()):
+            found = pya.Region()
+            for net in nets[rail]:
+                found += l2n.shapes_of_net(net, region, True)
+            if not found.is_empty():
+                shapes[layer_name] = boxes(found, dbu)
+        port, port_layer = pya.Region(), None
+        for metal, number in METALS:
+            for shape in top.shapes(layout.layer(number, 25)).each():
+                if shape.is_text() and shape.text_string == rail:
+                    if port_layer not in (None, metal):
+                        refuse(f"{rail} is labelled on {port_layer} and {metal}")
+                    port_layer = metal
+                    point = shape.text_pos
+                    spot = pya.Region(pya.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+                    pins = pya.Region(top.begin_shapes_rec(layout.layer(number, 2))).interacting(spot)
+                    for net in nets[rail]:
+                        port += l2n.shapes_of_net(net, metals[metal], True) & pins
+        if port.is_empty():
+            refuse(f"no pin shape on drawn {port_layer or 'metal'} under the {rail} label")
+        rails.append({"name": rail, "port_layer": port_layer, "port": boxes(port, dbu), "shapes": shapes,
+                      "rings": rings[rail]})
+
+    # SOLVE
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    folder = os.environ.get("SIGNOFF_DIR") or os.path.join(root, "build", "rings")
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{top.name}_rings.json")
+    with open(path, "w") as handle:
+        json.dump({"pixel_um": PIXEL_UM, "sample_um": SAMPLE_UM, "sheet_ohm": sheet, "cut_ohm": cut,
+                   "rails": rails}, handle)
+    # KLayout's start script puts the system's Python first on PATH, so the caller names the project's python3
+    # (-rd python=...); KLayout's own Python settings would leak into it.
+    python = globals().get("python") or "python3"
+    env = {key: value for key, value in os.environ.items() if key not in ("PYTHONHOME", "PYTHONPATH")}
+    env.update(OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    try:
+        done = subprocess.run([python, "-m", "brunt_tools.rings", path], cwd=root, env=env,
+                              capture_output=True, text=True)
+    except OSError as error:
+        refuse(f"cannot run python3 for the ring resistance: {error}")
+    print(done.stdout, end="")
+    if done.returncode not in (0, UNMET):
+        refuse(f"the ring resistance failed (exit {done.returncode}): {done.stderr.strip()[-400:]}")
+    return done.returncode == UNMET
 
 
 main(gds, globals().get("cell", ""))  # noqa: F821
