@@ -20,8 +20,8 @@ DSNT = {"w": "2u", "l": "0.45u", "ng": "1"}
 CTI = {"w": "36.5u", "l": "36.5u"}
 
 # FLOORPLAN
-# The primaries and their headers as in brunt_primary, and beneath them (below the collector rings' tracks, the
-# pair's floor) a row of Metal3 tracks over the small parts. The headers run down past the parts, so that each
+# The primaries and their headers as in brunt_primary, and beneath them (below the collector rings' bands, the
+# pair's floor) a row of Metal3 tracks over the small parts. The rail headers run down past the parts, so that each
 # rail track meets its own header.
 TRACKS = ["TM", "TMI", "VDD", "VSS"]
 TRACK_W, TRACK_PITCH = 1.0, 2.0
@@ -113,11 +113,17 @@ stack(layout, top, "Metal3", "TopMetal1", riser[0] + 0.5, ty - TRACK_W / 2, rise
 reach["TMI"] += [riser[0], riser[1]]
 
 # HEADER STACKS
-for net, (x1, x2) in (("TM", (x["pad"][0] + 1.0, x["pad"][0] + 6.0)), ("VDD", (x["vdd"][1] - 6.0, x["vdd"][1] - 1.0)),
-                      ("VSS", (x["vss"][0] + 1.0, x["vss"][0] + 6.0))):
+for net, (x1, x2) in (("VDD", (x["vdd"][1] - 6.0, x["vdd"][1] - 1.0)), ("VSS", (x["vss"][0] + 1.0, x["vss"][0] + 6.0))):
     ty = track_y[net]
     stack(layout, top, "Metal3", "TopMetal1", x1, ty - TRACK_W / 2, x2, ty + TRACK_W / 2)
     reach[net] += [x1, x2]
+# The TM header stops above the collector bands, so the TM track rises to it on Metal3, beneath the bands.
+tm_low = pair.headers["pad"][1]
+x1 = x["pad"][0] + 1.0
+box(layout, top, "Metal3", x1, track_y["TM"] - TRACK_W / 2, x1 + TRACK_W, tm_low + 3.0)
+box(layout, top, "Metal3", x1, tm_low + 0.5, x1 + 2.5, tm_low + 3.0)
+stack(layout, top, "Metal3", "TopMetal1", x1, tm_low + 0.5, x1 + 2.5, tm_low + 3.0)
+reach["TM"] += [x1, x1 + TRACK_W]
 for net, ty in track_y.items():
     box(layout, top, "Metal3", min(reach[net]) - 0.5, ty - TRACK_W / 2, max(reach[net]) + 0.5, ty + TRACK_W / 2)
 label(layout, top, "Metal3", "TMI", (min(reach["TMI"]) + max(reach["TMI"])) / 2, track_y["TMI"])

@@ -417,10 +417,8 @@ class DiodeArray:
         outer = ring.enlarged(GUARD, GUARD)
         box(layout, cell, "ThickGateOx", outer.left, outer.bottom, outer.right, outer.top)
         self.guard = GUARD
-        # the collector's bottom bar under its Metal1 frame, where DiodePair lands its rail
-        self.collector = {"net": "vss" if self.polarity == "p" else "vdd",
-                          "bar": (ring.left - far + 0.08, ring.bottom - far + 0.08,
-                                  ring.right + far - 0.08, ring.bottom - near - 0.08)}
+        # DiodePair straps the ring and ties it to this rail
+        self.collector = {"net": "vss" if self.polarity == "p" else "vdd"}
 
     def unit_x(self, col):
         return col * self.pitch + TIE_W + TIE_GAP
@@ -446,11 +444,30 @@ TOP_METALS = ("TopMetal1", "TopMetal2")
 TOOTH_SPACE = 3.0
 TV1_ROOM = 0.42 - CUT_RULES["TopVia1"][3]
 TM2_SHARE = SHEET["TopMetal1"] / (SHEET["TopMetal1"] + SHEET["TopMetal2"])
-# A collector ring meets its rail through a track beneath the pair, on Metal2 for VDD (DN's ring, from the left
-# header) and Metal3 for VSS (DP's ring, from the right header), so the two cross. The tracks stay below the pad
-# header, the teeth and their stacks: they load the rails, not the pin.
-LINK_METAL = {"vdd": "Metal2", "vss": "Metal3"}
-LINK_W, LINK_SPACE, LANDING_H = 1.0, 0.6, 2.0
+# COLLECTOR STRAPS
+# Each collector ring faces the pad header on one side and the header of the other rail on the other, so it meets
+# its own rail beneath the pair. Its four sides are strapped along their whole length: on Metal1 and Metal2 in the
+# room beside the pad header, on Metal1 to Metal5 over the other three sides, where the outer side runs on under
+# the other rail's header as a plane. Below the pair a block on Metal1 to Metal5 drops from the ring's bottom side
+# to a band on TopMetal1 and TopMetal2 that runs to the rail's header: VSS (DP's ring) in the upper band, VDD (DN's
+# ring) in the lower, whose block passes under the upper band. Nothing of them lies under the pad header, and only
+# the pad-side Metal1 and Metal2 under the pad teeth.
+# The pad teeth end 1 um past the tie ring on the outer side, where a plane's upper metals would load the pad
+# through their fringe, so the outer strap keeps to Metal1 and Metal2 within OUTER_NEAR of the tie ring, its Metal2
+# NEAR_M2_BACK further out. For the same reason the pad-side Metal2 and the top strap's upper metals keep back from
+# the pad header.
+STRAP_GAP = 0.25
+# M2.f: 0.6 um from metal over 10 um wide, which the plane and the blocks are
+WIDE_GAP = 0.7
+PAD_GAP, PAD_M2_GAP, PAD_TOP_GAP = 0.1, 0.6, 2.0
+OUTER_NEAR = 3.5
+NEAR_M2_BACK = 0.8
+UNDER = 14.0
+TOP_STRAP = 7.0
+BAND_W = 6.0
+# TopMetal1 space from the bottom rail teeth (TM1.b), and TopMetal2 space between the bands (TM2.b)
+TM1_SPACE, TM2_SPACE = 1.7, 2.0
+STRAP_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 
 
 def _rect(x1, y1, x2, y2):
@@ -461,10 +478,10 @@ class DiodePair:
     """Both primary arrays of a pin with their headers, teeth and stacks, and the resistance of their paths."""
 
     def __init__(self, layout, top, dp, dn, pad_header, rail_header, space=TOOTH_SPACE, extend=0.0):
-        """extend carries all three headers that far below the pair's floor, for the parts of a cell beneath it.
+        """extend carries the rail headers that far below the pair's floor, for the parts of a cell beneath it.
 
-        An array with a collector ring gets a track from its rail header beneath the pair; floor is the lowest
-        point that the arrays and the tracks reach.
+        An array with a collector ring gets its straps, block and band beneath the pair; floor is the lowest point
+        that the arrays and the bands reach.
         """
         self.layout, self.top, self.dp, self.dn = layout, top, dp, dn
         self.pad_header, self.rail_header = pad_header, rail_header
@@ -490,24 +507,35 @@ class DiodePair:
         self.right = x["vss"][1]
         place(top, dp.cell, x["dp"], 0)
         place(top, dn.cell, x["dn"], 0)
-        self.links = [(side, array) for side, array in (("dp", dp), ("dn", dn)) if array.collector]
-        self.floor = min(self.bottom, *(array.ring.bottom - array.guard for array in (dp, dn)))
-        if self.links:
-            self.link_y = (min(a.collector["bar"][1] for _, a in self.links) - LINK_SPACE - LINK_W,
-                           min(a.collector["bar"][1] for _, a in self.links) - LINK_SPACE)
-            self.floor = min(self.floor, self.link_y[0])
+        self.collected = [(side, array) for side, array in (("dp", dp), ("dn", dn)) if array.collector]
+        self.arrays_floor = min(self.bottom, *(array.ring.bottom - array.guard for array in (dp, dn)))
+        self.floor = self.arrays_floor
+        upper = snap(self.bottom - TM1_SPACE)
+        lower = upper - BAND_W - TM2_SPACE
+        self.bands = {"vss": (upper - BAND_W, upper), "vdd": (lower - BAND_W, lower)}
+        if self.collected:
+            self.floor = min(self.floor, *(self.bands[array.collector["net"]][0] for _, array in self.collected))
 
         # HEADERS AND TEETH
-        self.low = self.floor - extend if extend else self.bottom
-        pad_low = self.low if extend else self.pad_y[0] - t / 2
-        self.headers = {"pad": (x["pad"][0], pad_low, x["pad"][1], self.top_y),
+        # The rail labels stay where a cell without bands had them, so the straps lengthen no discharge path.
+        self.low = self.floor - extend
+        self.label_low = self.arrays_floor - extend if extend else self.bottom
+        self.headers = {"pad": (x["pad"][0], self.pad_y[0] - t / 2, x["pad"][1], self.top_y),
                         "vdd": (x["vdd"][0], self.low, x["vdd"][1], self.top_y),
                         "vss": (x["vss"][0], self.low, x["vss"][1], self.top_y)}
+        # The path counts the TopVia2 between a header's label and its far tooth; a rail header's run below its
+        # label carries the rings' current alone and gets an array of its own.
         self.tv2 = {}
         for net, rect in self.headers.items():
             for metal in TOP_METALS:
                 box(layout, top, metal, *rect)
-            self.tv2[net] = cut_array(layout, top, "TopVia2", *rect)
+            x1, y1, x2, y2 = rect
+            if net != "pad" and self.label_low > y1:
+                self.tv2[net] = cut_array(layout, top, "TopVia2", x1, self.label_low, x2, y2)
+                if self.label_low - y1 > 2.5:
+                    cut_array(layout, top, "TopVia2", x1, y1, x2, self.label_low - 0.6)
+            else:
+                self.tv2[net] = cut_array(layout, top, "TopVia2", *rect)
         self.teeth = {}
         for side, inner, outer in (("dp", x["pad"][0], x["vdd"][1]), ("dn", x["pad"][1], x["vss"][0])):
             # rail teeth stop short of the pad header, pad teeth short of the rail header
@@ -545,31 +573,99 @@ class DiodePair:
                         total[via] = total.get(via, 0) + n
             self.cuts[(side, "rail")] = total
 
-        # COLLECTOR RINGS TO THEIR RAILS
-        # A plate over the collector's bottom bar, cut down to its Metal1, a track from there to the rail header,
-        # and a stack up to the header's TopMetal1 inside its bottom end.
-        self.link_cuts = {}
-        for side, array in self.links:
-            net = array.collector["net"]
-            metal = LINK_METAL[net]
-            bx1, by1, bx2, by2 = array.collector["bar"]
-            bx1, bx2 = bx1 + x[side], bx2 + x[side]
-            box(layout, top, metal, bx1, self.link_y[0], bx2, by2)
-            cuts_ = stack(layout, top, "Metal1", metal, bx1, by1, bx2, by2)
-            hx1, _, hx2, _ = self.headers[net]
-            ly1 = max(self.link_y[0], self.low + TV1_ROOM)
-            landing = (hx1 + 1.0, ly1, hx2 - 1.0, ly1 + LANDING_H)
-            box(layout, top, metal, landing[0], self.link_y[0], landing[2], landing[3])
-            box(layout, top, metal, min(landing[0], bx1), self.link_y[0], max(landing[2], bx2), self.link_y[1])
-            cuts_.update(stack(layout, top, metal, "TopMetal1", *landing))
-            self.link_cuts[side] = cuts_
+        # COLLECTOR STRAPS AND BANDS
+        self.strap_cuts = {}
+        for side, array in self.collected:
+            self.strap_cuts[side] = self._strap(side, array)
+        for net in sorted({array.collector["net"] for _, array in self.collected}):
+            self._band(net)
+
+    def _strap(self, side, array):
+        """The straps round one collector ring and its block down to its band; returns the cut counts."""
+        layout, top, x = self.layout, self.top, self.x
+        ox, ring = x[side], array.ring
+        left, right, bottom, ring_top = ox + ring.left, ox + ring.right, ring.bottom, ring.top
+        net = array.collector["net"]
+        outer = "vdd" if side == "dp" else "vss"
+        if side == "dp":
+            pad_side = (right + STRAP_GAP, x["pad"][0] - PAD_GAP)
+            outer_side = (x[outer][1] - UNDER, left - WIDE_GAP)
+        else:
+            pad_side = (x["pad"][1] + PAD_GAP, left - STRAP_GAP)
+            outer_side = (right + WIDE_GAP, x[outer][0] + UNDER)
+        x1, x2 = min(pad_side[0], outer_side[0]), max(pad_side[1], outer_side[1])
+        y_low, y_high = bottom - WIDE_GAP, ring_top + WIDE_GAP
+        band = self.bands[net]
+        count = {}
+
+        def add(found):
+            for via, n in found.items():
+                count[via] = count.get(via, 0) + n
+
+        def full(x1_, y1_, x2_, y2_):
+            for metal in STRAP_METALS:
+                box(layout, top, metal, x1_, y1_, x2_, y2_)
+
+        # BLOCK
+        full(x1, band[0], x2, y_low)
+        add(stack(layout, top, "Metal1", "Metal5", x1, band[0], x2, y_low - 0.3))
+        # OUTER SIDE
+        if side == "dp":
+            near, far = (left - OUTER_NEAR, outer_side[1]), (outer_side[0], left - OUTER_NEAR)
+        else:
+            near, far = (outer_side[0], right + OUTER_NEAR), (right + OUTER_NEAR, outer_side[1])
+        m2 = (near[0], near[1] - NEAR_M2_BACK) if side == "dp" else (near[0] + NEAR_M2_BACK, near[1])
+        box(layout, top, "Metal1", near[0], y_low, near[1], y_high)
+        box(layout, top, "Metal2", m2[0], y_low, m2[1], y_high)
+        add({"Via1": cut_array(layout, top, "Via1", m2[0] + 0.15, y_low + 0.3, m2[1] - 0.15, y_high - 0.3)})
+        full(far[0], y_low, far[1], y_high)
+        # cuts along the plane's inner edge; its metals carry the rest
+        strip = (far[1] - 4.0, far[1]) if side == "dp" else (far[0], far[0] + 4.0)
+        add(stack(layout, top, "Metal1", "Metal5", strip[0] + 0.15, y_low + 0.3, strip[1] - 0.15, y_high - 0.3))
+        # TOP
+        y_top = ring_top + TOP_STRAP
+        back = (x1, x2 - PAD_TOP_GAP) if side == "dp" else (x1 + PAD_TOP_GAP, x2)
+        for metal in ("Metal1", "Metal2"):
+            box(layout, top, metal, x1, y_high, x2, y_top)
+        for metal in STRAP_METALS[2:]:
+            box(layout, top, metal, back[0], y_high, back[1], y_top)
+        add(stack(layout, top, "Metal1", "Metal5", back[0], y_high + 0.3, back[1], y_top))
+        # PAD SIDE
+        back_m2 = PAD_M2_GAP - PAD_GAP
+        m2 = (pad_side[0], pad_side[1] - back_m2) if side == "dp" else (pad_side[0] + back_m2, pad_side[1])
+        box(layout, top, "Metal1", pad_side[0], y_low, pad_side[1], y_high)
+        box(layout, top, "Metal2", m2[0], y_low, m2[1], y_high)
+        add({"Via1": cut_array(layout, top, "Via1", m2[0], y_low + 0.3, m2[1], y_high - 0.3)})
+        # TOPVIA1 INTO THE BAND
+        bx1, bx2 = self.band_x(net)
+        cx1, cx2 = max(x1, bx1) + TV1_ROOM, min(x2, bx2) - TV1_ROOM
+        add({"TopVia1": cut_array(layout, top, "TopVia1", cx1, band[0] + TV1_ROOM, cx2, band[1] - TV1_ROOM)})
+        return count
+
+    def band_x(self, net):
+        """Left and right end of a rail's band: from its own header to short of the other's."""
+        x = self.x
+        if net == "vdd":
+            return x["vdd"][0], x["vss"][0] - TM2_SPACE
+        return x["vdd"][1] + TM2_SPACE, x["vss"][1]
+
+    def _band(self, net):
+        """A band on TopMetal1 and TopMetal2 beneath the pair, joined to its rail's header."""
+        x1, x2 = self.band_x(net)
+        y1, y2 = self.bands[net]
+        for metal in TOP_METALS:
+            box(self.layout, self.top, metal, x1, y1, x2, y2)
+        # TopVia2 short of the header's own array
+        hx1, hx2 = self.x[net]
+        cx1, cx2 = (hx2 + 0.6, x2) if net == "vdd" else (x1, hx1 - 0.6)
+        cut_array(self.layout, self.top, "TopVia2", cx1, y1, cx2, y2)
 
     def label(self, pad, vdd, vss):
         """Port labels on TopMetal2: the pad at the top end of its header, the rails at the bottom ends."""
         x = self.x
         number, _ = LAYERS["TopMetal2"]
-        for text, (x1, x2), y in ((pad, x["pad"], self.top_y - 1.0), (vdd, x["vdd"], self.low + 1.0),
-                                  (vss, x["vss"], self.low + 1.0)):
+        for text, (x1, x2), y in ((pad, x["pad"], self.top_y - 1.0), (vdd, x["vdd"], self.label_low + 1.0),
+                                  (vss, x["vss"], self.label_low + 1.0)):
             label(self.layout, self.top, "TopMetal2", text, (x1 + x2) / 2, y)
             self.top.shapes(self.layout.layer(number, 2)).insert(pya.Box(um(x1), um(y - 1), um(x2), um(y + 1)))
 
@@ -627,7 +723,7 @@ class DiodePair:
             parts[via] = (cuts(via, cut[via]), via, cut[via], 1.0)
         parts["TopVia2"] = (cuts("TopVia2", self.tv2[rail]), "TopVia2", self.tv2[rail], TM2_SHARE)
         parts.update(self._teeth(side))
-        parts.update(self._header(self.rail_header, self.low, self.rail_y))
+        parts.update(self._header(self.rail_header, self.label_low, self.rail_y))
         return parts
 
 
@@ -652,8 +748,8 @@ def report(cell, pair, pin, dp, dn):
     for side, name in (("dp", dp), ("dn", dn)):
         array = getattr(pair, side)
         ring = "no collector ring" if not array.collector else (
-            f"collector ring {'ptap at VSS' if array.polarity == 'p' else 'n-well and ntap at VDD'}, "
-            + ", ".join(f"{n} {via}" for via, n in pair.link_cuts[side].items()) + " to its rail")
+            f"collector ring {'ptap at VSS' if array.polarity == 'p' else 'n-well and ntap at VDD'}, strapped with "
+            + ", ".join(f"{n} {via}" for via, n in pair.strap_cuts[side].items()) + " down to its band")
         lines.append(f"{name}: tie ring {'ntap' if array.polarity == 'p' else 'ptap'}, {ring}")
     paths = {dp: pair.pad_path("dp"), dn: pair.pad_path("dn")}
     for title, parts in ((f"pad path {pin} to {dp} drains", paths[dp]), (f"pad path {pin} to {dn} drains", paths[dn]),
