@@ -353,6 +353,55 @@ Layout
   labels and takes a ring only where its diffusion is closed, counted every primary drain as lacking its inner
   ring. Short strips of Activ without contacts now close the gaps in the inner and outer rings alike, and both
   cells pass the kit's deck.
+- **The collector rings reached their rails through one narrow track.** Each collector ring faces the header of
+  the other rail, so the first rings met their own rail only along their bottom side, through a Metal2 (VDD) or
+  Metal3 (VSS) track 1 um wide and about 77 um long, with a Metal1 frame 0.84 um wide round the ring. A ring that
+  collects tens of mA during a latch-up injection rose by hundreds of mV at its far side. Our ring check now
+  prints the worst resistance from any contact of each ring to its rail's pin shape, solved on a resistor network
+  of the drawn metal and cuts (row collector_ring_ohm, at most 1 ohm). Each ring is now strapped along its whole
+  length: Metal1 and Metal2 in the room beside the pad header, Metal1 to Metal5 over the other three sides, with
+  the outer side running 14 um under the other rail's header, and a block from its bottom side down to a
+  TopMetal1 and TopMetal2 band that joins its rail's header beneath the pair (VSS above, VDD below). The TM header
+  of ``brunt_tmin`` now stops at its lowest tooth, and the TM track rises to it on Metal3 under the bands. The
+  cells grow from 138 to 155 um (``brunt_primary``) and from 177 to 194 um (``brunt_tmin``) in height.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Worst ring to rail
+       - Before
+       - After
+     * - DN, DP collector rings
+       - 17.80, 17.68 ohm
+       - 0.763, 0.763 ohm
+     * - DNT, DPT collector rings
+       - 16.53, 16.60 ohm
+       - 0.689, 0.696 ohm
+     * - DN, DP tie rings (ptap, ntap)
+       - 0.788, 0.716 ohm
+       - 0.787, 0.716 ohm
+     * - DNT, DPT tie rings (ptap, ntap)
+       - 0.754, 0.683 ohm
+       - 0.754, 0.681 ohm
+
+  The figures before come from the present ring check run by hand on the GDS that the layout scripts drew before
+  the straps; the figures after from ``signoff run`` of ``signoff/brunt_primary.toml`` and
+  ``signoff/brunt_tmin.toml`` (bench rings). A run with 0.25 um pixels on the strapped ``brunt_primary`` read the
+  collector rings 2% higher (0.777 ohm) and the tie rings within 6% of the 0.5 um pixels of the check. The
+  worst points sit halfway up the pad-side straps, where only Metal1 and Metal2 may run. ``added_ff`` of the
+  ``cap`` bench moved from 2295.1 to 2300.5 fF (``signoff sim signoff/brunt.toml cap --corner typical``), and
+  the wiring capacitance on TM in the merged extraction of ``brunt_tmin`` fell from 690.0 to 673.1 fF with the
+  shorter TM header. The drawn paths of ``brunt_primary`` are unchanged (``make layout``). The TM paths of
+  ``brunt_tmin`` read 52.0 and 52.2 mohm against 51.4 and 51.6 mohm, because a header's path now counts only the
+  TopVia2 between its label and its far tooth; counted that way, the old TM header gives the same 52.0 mohm.
+  The ring check's user time grows from about 7 to 47 s a cell (one run of each under ``/usr/bin/time``).
+- **The first straps loaded the pad by 14.6 fF.** The pad teeth end 1 um past each array's tie ring on the side of
+  the other rail's header, and the first outer straps ran Metal1 to Metal5 from 0.7 um past the tie ring, under
+  those ends. The fringe of the teeth onto Metal5 added most of it: PAD's wiring capacitance in the merged
+  extraction rose from 749.2 to 763.8 fF, and ``added_ff`` to 2309.7 fF. The outer straps now keep to Metal1 and
+  Metal2 within 3.5 um of the tie ring, the pad-side Metal2 stops 0.6 um short of the pad header and the top
+  strap's upper metals 2 um short, which brings PAD's wiring capacitance to 754.6 fF. In a trial with Metal1 alone
+  beside the pad header it was about 3 fF lower, but the rings read over 1.1 ohm.
 - **The primaries' pad wiring.** The first pad bus added 1116 fF, mostly sidewall between long pad and rail straps
   on the lower metals. Short stacks under teeth of their own net gave 860 fF, and teeth on TopMetal1 alone, 3 um
   apart, 739 fF. Spacings of 2, 5 and 8 um gave 795, 640 and 526 fF at 50, 65 and 123 mohm of pad path, and 3 um was

@@ -66,8 +66,10 @@ fingers instead.
 |---|---|---|
 | brunt_primary | forward drop at 1.33 A, at most 2.55 V | 2.51 V, slow_hot |
 | brunt_primary | PAD junctions without their collector ring or tie ring, none | 0 |
+| brunt_primary | worst collector ring to rail resistance, at most 1 ohm | 0.763 ohm |
 | brunt_tmin | forward drop at 1.33 A, at most 3.0 V | 2.78 V, slow_hot |
 | brunt_tmin | TM junctions without their collector ring or tie ring, none | 0 |
+| brunt_tmin | worst collector ring to rail resistance, at most 1 ohm | 0.696 ohm |
 | brunt_clamp | rail at 1.33 A, gate on the rail, at most 1.75 V | 1.60 V, slow_hot |
 | brunt_timer | TRIG low after a rail edge, at least 1.0 us | 5.95 us, slow_hot |
 | brunt_driver | TRIG to GATE at 90% into the clamp's gates and coupling caps, at most 50 ns | 10.4 ns, slow_hot |
@@ -75,7 +77,11 @@ fingers instead.
 The ring rows come from our own check, `layout/ring_check.py`, because the kit's deck checks only the distance to
 a tie. It traces the nets from the labels and requires every PAD or TM junction to sit in its own tie ring and,
 outside it, in a ring of the other type tied to the other rail (an n-well ring with ntap at VDD round DN and DNT,
-a ptap ring at VSS round the wells of DP and DPT).
+a ptap ring at VSS round the wells of DP and DPT). The same check solves a resistor network of the drawn metal and
+cuts of each rail at the kit's typical sheet and cut resistances and prints the worst resistance from any contact
+of each ring to its rail's pin shape. The collector rings are strapped on all four sides down to bands on the top
+metals at their rails, and read 0.763 ohm at worst, against about 17 ohm when each reached its rail through one
+1 um track; the tie rings read up to 0.787 ohm.
 
 `make layout` prints the drawn resistance of each discharge path from the kit's typical sheet and cut resistances,
 and writes it beside the GDS for the top cell, which adds it in series with the extracted cells:

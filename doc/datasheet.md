@@ -201,8 +201,8 @@ slow_hot the model gives the 2 kV PS pad within 0.6% and the ND pad within 0.6%,
 
 | Cell | Size | Extracted devices | Simulated as |
 |---|---|---|---|
-| brunt_primary | 176 x 138 um | 248 hv fingers of 20 um | 124 units of two fingers (ng = 2) |
-| brunt_tmin | 179 x 177 um | 222 hv fingers, 2 rhigh, 1 cap_cmim | 110 units of two fingers and the rest as extracted |
+| brunt_primary | 176 x 155 um | 248 hv fingers of 20 um | 124 units of two fingers (ng = 2) |
+| brunt_tmin | 179 x 194 um | 222 hv fingers, 2 rhigh, 1 cap_cmim | 110 units of two fingers and the rest as extracted |
 | brunt_clamp | 118 x 243 um | 750 hv fingers of 20 um, 18 cap_cmim | 75 units of ten fingers (ng = 10) and the caps |
 | brunt_timer | 107 x 59 um | 8 hv fingers, 3 rhigh, 3 cap_cmim | as extracted |
 | brunt_driver | 50 x 36 um | 45 hv fingers | as extracted |
@@ -214,6 +214,23 @@ double rings: their own tie ring inside, and outside it an n-well ring with ntap
 ring at VSS round the wells of DP and DPT, which collects the minority carriers that a junction pushed beyond a
 rail injects. Our own check, `layout/ring_check.py`, traces the nets from the labels and fails a cell where a
 PAD or TM junction lacks either ring (row collector_rings of each cell's configuration).
+
+Each collector ring is strapped along its whole length, on Metal1 and Metal2 beside the pad header and on Metal1 to
+Metal5 over its other sides, and a block below it drops to a TopMetal1 and TopMetal2 band that joins its rail's
+header beneath the pair. The ring check also solves a resistor network of the drawn metal and cuts of each rail
+(0.5 um pixels, the kit's typical sheet and cut resistances) and prints the worst resistance from any contact of
+each ring to its rail's pin shape:
+
+| Ring | Worst to its rail | Row |
+|---|---|---|
+| DN collector (n-well and ntap, VDD), DP collector (ptap, VSS) | 0.763 and 0.763 ohm | collector_ring_ohm, at most 1 ohm |
+| DNT collector, DPT collector | 0.689 and 0.696 ohm | collector_ring_ohm, at most 1 ohm |
+| DN and DP tie rings | 0.787 and 0.716 ohm | printed |
+| DNT and DPT tie rings | 0.754 and 0.681 ohm | printed |
+
+The figures come from `signoff run` of `signoff/brunt_primary.toml` and `signoff/brunt_tmin.toml`. 10 mA injected at
+the worst point of a ring lifts it by at most about 8 mV. 0.25 um pixels read the
+collector rings 2% higher. The straps add about 5 fF to the pad (`cap` at typical, 2295.1 to 2300.5 fF).
 
 | brunt_primary | brunt_tmin | brunt_clamp | brunt_timer | brunt_driver |
 |---|---|---|---|---|
