@@ -15,7 +15,7 @@ GDS := $(LAYOUTS:%=build/gds/%.gds)
 OWN := build/own/brunt_primary.spice build/own/brunt_tmin.spice build/own/brunt_clamp.spice
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlists layout model images test pytest signoff blocks crossings hbm noise overdrive testmode tlp sweep clean
+.PHONY: all netlists layout model images test pytest signoff blocks crossings hbm noise overdrive supply testmode tlp sweep clean
 
 all: netlists layout model
 
@@ -108,6 +108,12 @@ plots: netlists layout
 	cp build/hbm/hbm_nd_slow_hot_2kv.png build/hbm/hbm_ps_slow_hot_2kv.png doc/img/
 	@$(MAKE) --no-print-directory tlp DEV=clamp WINDOW=early
 	python3 -m brunt_tools.tlp --windows clamp typical doc/img/tlp_clamp.png
+
+# SUPPLY EDGES
+# Power-up ramps from 0.1 to 10 us and recovery edges from 50 ns, each ramp paired with one edge in a run, at every
+# corner; outside CI. The table goes to build/supply/table.md.
+supply: netlists layout
+	python3 -m brunt_tools.supply 2
 
 # CROSSINGS
 # The crossing corners of the specification's ranges, once and outside CI; figures are kept in the design notes.

@@ -68,6 +68,29 @@ def longest_interval(time, wave, level):
     return float(best)
 
 
+def window(time, start, stop):
+    """Indices of the samples from start up to stop; a window with fewer than two samples fails."""
+    inside = np.nonzero((np.asarray(time) >= start) & (np.asarray(time) <= stop))[0]
+    if len(inside) < 2:
+        raise WaveformError(f"no record from {start:.4g} to {stop:.4g} s")
+    return inside
+
+
+def time_above(time, wave, level):
+    """Total time over which |wave| is at or above level, with interpolated edges."""
+    _check(time, wave)
+    time = np.asarray(time, dtype=float)
+    excess = np.abs(np.asarray(wave, dtype=float)) - level
+    total = 0.0
+    for t0, t1, e0, e1 in zip(time[:-1], time[1:], excess[:-1], excess[1:]):
+        if e0 >= 0 and e1 >= 0:
+            total += t1 - t0
+        elif e0 >= 0 or e1 >= 0:
+            share = max(e0, e1) / (abs(e0) + abs(e1))
+            total += share * (t1 - t0)
+    return float(total)
+
+
 def settle_time(time, wave, t_from, band, final):
     """Time from t_from to the last exit of wave from a band around final, never negative.
 

@@ -2,6 +2,8 @@ import os
 import re
 import sys
 
+import numpy as np
+
 from . import measure
 from .wrdata import WaveformError, read_wrdata
 
@@ -76,6 +78,42 @@ def ramp(folder, ramp_end):
     }
 
 
+def supply_edge(folder):
+    """Clamp current and rail after the power-up and after the recovery from the brown-out.
+
+    The deck prints its timeline in us: the power-up ramp, the recovery edge and the times at which the
+    brown-out starts (down) and the recovery starts (up).
+    """
+    waves = read_wrdata(os.path.join(folder, "supply_edge.txt"), ["RAIL", "ICLAMP"])
+    log = os.path.join(folder, "run.log")
+    ramp, edge, down, up = (1e-6 * printed(log, name) for name in ("ramp_us", "edge_us", "down_us", "up_us"))
+    time, rail, clamp = waves["time"], waves["RAIL"], waves["ICLAMP"]
+    if not 0 < ramp < down < up:
+        raise WaveformError(f"{log}: the timeline is out of order (ramp {ramp:.3g}, down {down:.3g}, up {up:.3g})")
+    if not edge > 0 or time[-1] <= up + edge:
+        raise WaveformError("the record ends before the recovery edge does")
+
+    # POWER-UP, THEN RECOVERY
+    powerup = measure.window(time, 0.0, down)
+    recovery = measure.window(time, up, time[-1])
+    figures = {
+        "clamp_up_ma": 1e3 * float(np.max(np.abs(clamp[powerup]))),
+        "clamp_rec_ma": 1e3 * float(np.max(np.abs(clamp[recovery]))),
+    }
+    figures["clamp_peak_ma"] = max(figures["clamp_up_ma"], figures["clamp_rec_ma"])
+    figures["over_1ma_us"] = 1e6 * measure.time_above(time, clamp, 1e-3)
+
+    # HOLD
+    # A set hold keeps the clamp above 100 mA for microseconds; the edge alone turns it on for a few hundred ns.
+    figures["on_up_us"] = 1e6 * measure.longest_interval(time[powerup], np.abs(clamp[powerup]), 0.1)
+    figures["on_rec_us"] = 1e6 * measure.longest_interval(time[recovery], np.abs(clamp[recovery]), 0.1)
+
+    # RAIL AFTER EACH EDGE
+    figures["rail_up_low_v"] = float(np.min(rail[measure.window(time, ramp, down)]))
+    figures["rail_rec_low_v"] = float(np.min(rail[measure.window(time, up + edge, time[-1])]))
+    return figures
+
+
 def step(folder, step_start):
     waves = read_wrdata(os.path.join(folder, "step.txt"), ["GATE"])
     time = waves["time"]
@@ -122,7 +160,7 @@ def main(argv):
             figures = overdrive(folder, float(args[0]), float(args[1]))
         elif bench == "step":
             figures = step(folder, float(args[0]))
-        elif bench in ("hold", "testmode", "quiescent"):
+        elif bench in ("hold", "testmode", "quiescent", "supply_edge"):
             figures = globals()[bench](folder)
         else:
             raise SystemExit(f"unknown bench {bench}")

@@ -39,6 +39,36 @@ def test_longest_interval_is_zero_below_level():
     assert measure.longest_interval(time, 0.4 * wave, 0.1) == 0.0
 
 
+# TIME ABOVE A LEVEL
+def test_time_above_sums_every_pulse_of_either_sign():
+    time, wave = pulses(0.6e-6, 1.5e-6)
+    wave[time >= 6e-6] *= -1
+    assert measure.time_above(time, wave, 0.1) == pytest.approx(2.1e-6, rel=0.01)
+
+
+def test_time_above_interpolates_its_edges():
+    time = np.array([0.0, 1e-6, 2e-6, 3e-6])
+    wave = np.array([0.0, 2e-3, 2e-3, 0.0])
+    # 1 mA is crossed half way up the first step and half way down the last
+    assert measure.time_above(time, wave, 1e-3) == pytest.approx(2e-6, rel=1e-6)
+
+
+def test_time_above_is_zero_below_level():
+    time, wave = pulses(1e-6, 1e-6)
+    assert measure.time_above(time, 0.4 * wave, 0.1) == 0.0
+
+
+# WINDOWS
+def test_window_holds_its_ends():
+    time = np.arange(11) * 1e-6
+    assert list(measure.window(time, 2e-6, 5e-6)) == [2, 3, 4, 5]
+
+
+def test_window_outside_the_record_fails():
+    with pytest.raises(WaveformError):
+        measure.window(np.linspace(0, 10e-6, 11), 11e-6, 20e-6)
+
+
 # SETTLING
 def test_settle_time_of_a_known_exponential():
     time = np.linspace(0, 20e-6, 20001)

@@ -88,6 +88,69 @@ def test_ramp_without_its_operating_point_or_away_from_it_fails(tmp_path, rxin, 
         post.ramp(tmp_path, 10e-6)
 
 
+# SUPPLY EDGES
+# Power-up in 0.1 us from 0, brown-out at 10 us, recovery at 14 us in 0.05 us; the record ends at 20 us.
+SUPPLY_LOG = "ramp_us = 1.0e-01\nedge_us = 5.0e-02\ndown_us = 1.0e+01\nup_us = 1.4e+01\n"
+
+
+def supply_record(path, first, second, log=SUPPLY_LOG):
+    """A clamp pulse of the given peak (A) and length (s) after each edge, and the rail it pulls down."""
+    time = np.linspace(0, 20e-6, 20001)
+    clamp = np.full_like(time, 2e-6)
+    for start, (peak, length) in ((0.1e-6, first), (14.05e-6, second)):
+        clamp[(time >= start) & (time < start + length)] = peak
+    rail = np.where((time > 10e-6) & (time < 14e-6), 0.0, 1.32 - 0.7 * clamp)
+    write_wrdata(path / "supply_edge.txt", {"time": time, "RAIL": rail, "ICLAMP": -clamp})
+    (path / "run.log").write_text(log)
+
+
+@pytest.mark.parametrize("first, second", [((0.44, 0.3e-6), (0.2, 4.0e-6)), ((0.2, 4.0e-6), (0.44, 0.3e-6))])
+def test_supply_edge_reads_each_edge_and_the_larger(tmp_path, first, second):
+    supply_record(tmp_path, first, second)
+    figures = post.supply_edge(tmp_path)
+    assert figures["clamp_up_ma"] == pytest.approx(1e3 * first[0], rel=1e-3)
+    assert figures["clamp_rec_ma"] == pytest.approx(1e3 * second[0], rel=1e-3)
+    assert figures["clamp_peak_ma"] == pytest.approx(440, rel=1e-3)
+    assert figures["over_1ma_us"] == pytest.approx(4.3, rel=0.01)
+    assert figures["on_up_us"] == pytest.approx(1e6 * first[1], rel=0.01)
+    assert figures["on_rec_us"] == pytest.approx(1e6 * second[1], rel=0.01)
+    assert figures["rail_up_low_v"] == pytest.approx(1.32 - 0.7 * first[0], rel=1e-3)
+    assert figures["rail_rec_low_v"] == pytest.approx(1.32 - 0.7 * second[0], rel=1e-3)
+
+
+def test_supply_edge_below_a_milliamp(tmp_path):
+    supply_record(tmp_path, (0.4e-3, 1e-6), (0.6e-3, 1e-6))
+    figures = post.supply_edge(tmp_path)
+    assert figures["clamp_peak_ma"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["over_1ma_us"] == 0.0
+    assert figures["on_rec_us"] == 0.0
+
+
+@pytest.mark.parametrize("log", [
+    "ramp_us = 1.0e-01\nedge_us = 5.0e-02\ndown_us = 1.0e+01\n",
+    "ramp_us = 1.0e-01\nedge_us = 5.0e-02\ndown_us = 1.4e+01\nup_us = 1.0e+01\n",
+    "ramp_us = 1.0e-01\nedge_us = 5.0e-02\ndown_us = 1.0e+01\nup_us = 2.5e+01\n",
+    "ramp_us = 1.0e-01\nedge_us = five\ndown_us = 1.0e+01\nup_us = 1.4e+01\n",
+])
+def test_supply_edge_without_a_sound_timeline_fails(tmp_path, log):
+    supply_record(tmp_path, (0.44, 0.3e-6), (0.2, 4e-6), log)
+    with pytest.raises((WaveformError, ValueError)):
+        post.supply_edge(tmp_path)
+
+
+def test_supply_edge_without_its_record_fails(tmp_path):
+    (tmp_path / "run.log").write_text(SUPPLY_LOG)
+    with pytest.raises(WaveformError):
+        post.supply_edge(tmp_path)
+
+
+def test_supply_edge_on_a_garbled_record_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "hbm_garbled.txt"), tmp_path / "supply_edge.txt")
+    (tmp_path / "run.log").write_text(SUPPLY_LOG)
+    with pytest.raises(WaveformError):
+        post.supply_edge(tmp_path)
+
+
 def test_hold_counts_the_time_above_100_ma(tmp_path):
     time = np.linspace(0, 5e-6, 5001)
     clamp = np.where((time > 0.1e-6) & (time < 1.4e-6), 0.25, 0.02)
