@@ -18,7 +18,7 @@ m=1
 }
 C {devices/lab_pin.sym} 0 -30 2 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 0 30 2 0 {name=l2 lab=DET}
-T {edge detector, 1 Mohm. With CE a tau near 0.3 us, which a strike's edge outruns and a 10 us ramp does not} 40 -10 0 0 0.2 0.2 {}
+T {edge detector, 1 Mohm. With CE a tau near 0.3 us, so that the level detector is powered through a rail edge and the clamp's first release} 40 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CE
 model=cap_cmim
 w=14u
@@ -30,17 +30,17 @@ C {devices/lab_pin.sym} 0 230 2 0 {name=l4 lab=VSS}
 T {0.29 pF, tau_e near 0.3 us with RE} 40 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MSET
 l=0.4u
-w=20u
-ng=4
+w=10u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 30 2 0 {name=l5 lab=HOLD}
+C {devices/lab_pin.sym} 420 30 2 0 {name=l5 lab=S}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=DET}
 C {devices/lab_pin.sym} 420 -30 2 0 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l8 lab=VDD}
-T {sets HOLD on a fast edge. 20 um, so that it charges HOLD to the rail while DET lags, at every corner. At 10 um, with 2.5 pF on HOLD, it left HOLD near 60% of a 0.85 V rail, and its threshold mismatch alone cut the shortest sample's hold by 0.23 us} 460 -10 0 0 0.2 0.2 {}
+T {powers the level detector while DET lags the rail, so that it draws nothing once DET has caught up. 10 um, so that S stays within tens of mV of the rail at the detector's current with DET up to 1 V below it} 460 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=CH
 model=cap_cmim
 w=28u
@@ -49,7 +49,7 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 2 0 {name=l9 lab=HOLD}
 C {devices/lab_pin.sym} 400 230 2 0 {name=l10 lab=VSS}
-T {hold store, 1.2 pF. With RH a hold of 3.3 to 3.8 us at slow_hot and fast_cold_fastpass, inside the hold bench's 5 us record} 440 190 0 0 0.2 0.2 {}
+T {hold store, 1.2 pF. With RH a hold of 3.4 to 4.6 us after the first pulse, inside the hold bench's 5 us record} 440 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 400 400 0 0 {name=RH
 w=0.5u
 l=41.6u
@@ -61,7 +61,7 @@ m=1
 }
 C {devices/lab_pin.sym} 400 370 2 0 {name=l11 lab=HOLD}
 C {devices/lab_pin.sym} 400 430 2 0 {name=l12 lab=VSS}
-T {5 Mohm, tau_h near 6.5 us with CH. The ramp never sets HOLD, so only the edge detector's tau faces the 10 us ramp.} 440 390 0 0 0.2 0.2 {}
+T {5 Mohm, tau_h near 6.5 us with CH. Only the level detector sets HOLD, so no supply ramp or edge within the supply range does} 440 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=RT
 w=0.5u
 l=41.66u
@@ -95,4 +95,81 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 2 0 {name=l19 lab=TRIG}
 C {devices/lab_pin.sym} 800 430 2 0 {name=l20 lab=VSS}
-T {keeps TRIG low at a strike, tau near 0.15 us} 840 390 0 0 0.2 0.2 {}
+T {keeps TRIG low at a fast rail edge, tau near 0.15 us. That is the clamp's first pulse, after which the rail shows whether the source is above the trip} 840 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MD1
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -30 2 0 {name=l21 lab=S}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l22 lab=S}
+C {devices/lab_pin.sym} 1220 30 2 0 {name=l23 lab=L}
+C {devices/lab_pin.sym} 1220 0 2 0 {name=l24 lab=VSS}
+T {upper diode of the level stack. 2 by 2 um, near the zero-temperature-coefficient current of the hv NMOS at the trip, and large enough that threshold mismatch moves the trip by about 13 mV (one sigma)} 1260 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MDL
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 170 2 0 {name=l25 lab=L}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l26 lab=L}
+C {devices/lab_pin.sym} 1220 230 2 0 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 1220 200 2 0 {name=l28 lab=VSS}
+T {lower diode of the level stack and the input of the mirror into MNS, the same size as MD1} 1260 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=MNS
+l=2u
+w=8u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 170 2 0 {name=l29 lab=P}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l30 lab=L}
+C {devices/lab_pin.sym} 1620 230 2 0 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 1620 200 2 0 {name=l32 lab=VSS}
+T {mirrors four times the stack current into RP. The trip is where that pulls P one PMOS threshold below the rail: 1.50 V at fast, 1.82 V at slow, 1.38 V with fast transistors and slow passives at 85 C} 1660 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1600 0 0 0 {name=RP
+w=0.5u
+l=16.6u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=1
+m=1
+}
+C {devices/lab_pin.sym} 1600 -30 2 0 {name=l33 lab=VDD}
+C {devices/lab_pin.sym} 1600 30 2 0 {name=l34 lab=P}
+T {P pull-up, 100 kohm. It carries current only while the rail is above the trip. rhigh, because its falling resistance with temperature offsets part of the stack's falling threshold} 1640 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MFP
+l=0.4u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 30 2 0 {name=l35 lab=L}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l36 lab=P}
+C {devices/lab_pin.sym} 2020 -30 2 0 {name=l37 lab=S}
+C {devices/lab_pin.sym} 2020 0 2 0 {name=l38 lab=VDD}
+T {latch. Once P falls it lifts L to S, so the trip completes within a nanosecond and holds while MSET powers the detector. Without it the detector settled half way and left HOLD just above MHN's threshold} 2060 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 200 0 0 {name=MSETH
+l=0.4u
+w=10u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 230 2 0 {name=l39 lab=HOLD}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l40 lab=P}
+C {devices/lab_pin.sym} 2020 170 2 0 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} 2020 200 2 0 {name=l42 lab=VDD}
+T {sets HOLD to the rail while the detector is tripped. 10 um charges CH to a 2 V rail in about 3 ns} 2060 190 0 0 0.2 0.2 {}

@@ -12,11 +12,12 @@ MN1 = {"w": "2u", "l": "0.45u", "ng": "1"}
 MP2 = {"w": "24u", "l": "0.4u", "ng": "4"}
 MN2 = {"w": "12u", "l": "0.45u", "ng": "2"}
 MP3 = {"w": "250u", "l": "0.4u", "ng": "25"}
-MN3 = {"w": "100u", "l": "0.45u", "ng": "10"}
+MN3 = {"w": "2u", "l": "2u", "ng": "1"}
+RG = {"w": "1u", "l": "19u", "b": "0"}
 
-# Peak currents into the clamp gate through MP3 (16.7 mA) and out of it through MN3 (20.9 mA), at fast_cold
-# with driver_edge's load and TRIG falling and rising again, rounded up.
-PEAK = {"MP3": 17e-3, "MN3": 21e-3}
+# Peak currents into the clamp gate through MP3 (16.7 mA) at fast_cold with driver_edge's load, and out of it
+# through MN3 and RG together at 1.8 V, rounded up.
+PEAK = {"MP3": 17e-3, "MN3": 1e-3}
 
 # FLOORPLAN
 # NMOS below and PMOS above a channel of Metal3 tracks, joined to it by Metal2 stubs. The NOR and INV2 share
@@ -211,6 +212,21 @@ for name, drains, act, width, (y1, y2) in (("MN3", n3_drains, act_n3, 1.2, (0.4,
         twos = vias("Via2", each.center().x - width / 2, act.bottom + 0.5, each.center().x + width / 2, act.top - 0.5)
     gate_bars[name] = {"strips": len(drains), "bar": y2 - y1, "Via1": ones, "Via2": twos, "first": drains[0],
                        "mid": (drains[0].center().x + drains[-1].center().x) / 2}
+
+# GATE PULL-DOWN
+# RG lies across INV3's NMOS compartment, turned to run east. Its east contact drops onto the Metal3 gate bar
+# above it and its west one runs on Metal1 to the wall, which is VSS.
+X_RG, Y_RG = 22.0, 8.0
+rg = pcell(layout, "rppd", RG)
+place(top, rg, X_RG, Y_RG, rotation=3)
+turn = pya.DTrans(3, False, X_RG, Y_RG)
+rg_pads = sorted((item.shape().dbbox().transformed(item.dtrans()).transformed(turn)
+                  for item in rg.begin_shapes_rec(layer(layout, "Metal1")).each() if not item.shape().is_text()),
+                 key=lambda each: each.left)
+west, east = rg_pads[0], rg_pads[-1]
+box(layout, top, "Metal1", WALL + 0.5, west.bottom, west.right, west.top)
+vias("Via1", east.left, east.bottom, east.right, east.top)
+vias("Via2", east.left, east.bottom, east.right, east.top)
 
 # INV3 n-well and its tie ring on VDD.
 well = (X3 - 3.0, Y_P - 2.5, act_p3.right + 2.2, Y_TIE + 1.0)

@@ -11,9 +11,14 @@ from common import JMAX, box, cuts, filled_cuts, finish, label, layer, pcell, pl
 RE = {"w": "0.5u", "l": "41.66u", "b": "7"}
 RT = {"w": "0.5u", "l": "41.66u", "b": "7"}
 RH = {"w": "0.5u", "l": "41.6u", "b": "39"}
+RP = {"w": "0.5u", "l": "16.6u", "b": "1"}
 CE, CH, CT = 14.0, 28.0, 10.0
-MSET = {"w": "20u", "l": "0.4u", "ng": "4"}
+MSET = {"w": "10u", "l": "0.4u", "ng": "2"}
+MSETH = {"w": "10u", "l": "0.4u", "ng": "2"}
+MFP = {"w": "4u", "l": "0.4u", "ng": "1"}
 MHN = {"w": "40u", "l": "0.45u", "ng": "4"}
+MD = {"w": "2u", "l": "2u", "ng": "1"}
+MNS = {"w": "8u", "l": "2u", "ng": "1"}
 
 # FLOORPLAN
 # Horizontal tracks on Metal3 along the bottom, a Metal2 stub down from every terminal, Metal1 inside devices.
@@ -21,7 +26,13 @@ TRACKS = ["VSS", "VDD", "DET", "HOLD", "TRIG"]
 TRACK_Y0, TRACK_PITCH, TRACK_W = 2.4, 1.5, 0.8
 ROW_Y = 11.5
 STUB = 0.3
-WIDTH, HEIGHT = 107.0, 59.0
+DRAIN_STUB = 0.6
+WIDTH, HEIGHT = 158.0, 59.0
+
+# The level detector's own nets run on Metal3 above its devices, across its section only.
+LOCAL = ["S", "L", "P"]
+LOCAL_Y0 = 24.0
+X_LEVEL = 108.0
 
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUT_OF = dict(zip(STACK[1:], ["Via1", "Via2", "Via3", "Via4", "TopVia1"]))
@@ -42,20 +53,22 @@ def stack(bottom, upper, x1, y1, x2, y2):
 
 
 def track_y(net):
+    if net in LOCAL:
+        return LOCAL_Y0 + TRACK_PITCH * LOCAL.index(net)
     return TRACK_Y0 + TRACK_PITCH * TRACKS.index(net)
 
 
-def stub(net, x, y_from):
-    """A Metal2 stub from a terminal down to its track, and the Via2 onto it."""
+def stub(net, x, y_from, width=STUB):
+    """A Metal2 stub from a terminal to its track, down to the common tracks or up to the local ones."""
     y = track_y(net)
-    box(layout, top, "Metal2", x - STUB / 2, y - TRACK_W / 2, x + STUB / 2, y_from)
-    vias("Via2", x - STUB / 2, y - TRACK_W / 2 + 0.1, x + STUB / 2, y + TRACK_W / 2 - 0.1)
+    box(layout, top, "Metal2", x - width / 2, min(y - TRACK_W / 2, y_from), x + width / 2, max(y + TRACK_W / 2, y_from))
+    vias("Via2", x - width / 2, y - TRACK_W / 2 + 0.1, x + width / 2, y + TRACK_W / 2 - 0.1)
 
 
 def drop(net, x, y):
     """Via1 from a Metal1 terminal at (x, y), then a stub to the track."""
     vias("Via1", x - STUB / 2, y - 0.15, x + STUB / 2, y + 0.15)
-    stub(net, x, y + 0.2)
+    stub(net, x, y - 0.2 if net in LOCAL else y + 0.2)
 
 
 def shapes(child, name, x, y):
@@ -171,33 +184,63 @@ land = top_plate(mim_e, "right")
 stub("DET", land.x, land.y)
 
 # TRANSISTORS
-# MSET in its own n-well with an n-tie on VDD beside it.
-x, y = X_COL + 3.0, ROW_Y + 1.0
-source, gate, drains, active = mos("pmosHV", MSET, x, y)
-mset_drains = len(drains)
-tap(layout, top, "ntap1", x - 2.2, y, x - 1.2, y + 5.0)
-box(layout, top, "NWell", x - 2.44, y - 0.62, active.right + 0.62, active.top + 0.62)
-box(layout, top, "Metal1", x - 2.12, source.bottom, source.right, source.top)
-box(layout, top, "Metal1", x - 2.12, source.bottom, x - 1.28, y + 0.2)
-drop("VDD", x - 1.7, source.center().y)
-for each in drains:
-    vias("Via1", each.center().x - 0.15, each.bottom + 0.5, each.center().x + 0.15, each.top - 0.5)
-    stub("HOLD", each.center().x, each.top - 0.5)
-box(layout, top, "Metal1", gate.left, gate.bottom, active.right + 1.0, gate.top)
-vias("Via1", active.right + 0.7, gate.bottom, active.right + 1.0, gate.top)
-stub("DET", active.right + 0.85, gate.top)
+def pmos_in_well(params, x, y, source, gate, drain):
+    """A PMOS in its own n-well with an n-tie on VDD at its left. Returns the number of drain strips."""
+    source_bar, gate_bar, drains, active = mos("pmosHV", params, x, y)
+    tap(layout, top, "ntap1", x - 2.2, y, x - 1.2, y + 5.0)
+    box(layout, top, "NWell", x - 2.44, y - 0.62, active.right + 0.62, max(active.top, y + 5.0) + 0.62)
+    box(layout, top, "Metal1", x - 2.12, y - 0.2, x - 1.28, y + 0.2)
+    drop("VDD", x - 1.7, y)
+    if source == "VDD":
+        box(layout, top, "Metal1", x - 2.12, source_bar.bottom, source_bar.right, source_bar.top)
+        box(layout, top, "Metal1", x - 2.12, source_bar.bottom, x - 1.28, y + 0.2)
+    else:
+        drop(source, source_bar.right - 0.3, source_bar.center().y)
+    wire_terminals(gate_bar, drains, active, gate, drain)
+    return len(drains)
 
-# MHN ties to the ring through the VSS track.
-x = X_COL + 19.0
-source, gate, drains, active = mos("nmosHV", MHN, x, y)
-box(layout, top, "Metal1", x - 1.0, source.bottom, source.right, source.top)
-drop("VSS", x - 0.7, source.center().y)
-for each in drains:
-    vias("Via1", each.center().x - 0.15, each.bottom + 0.5, each.center().x + 0.15, each.top - 0.5)
-    stub("TRIG", each.center().x, each.top - 0.5)
-box(layout, top, "Metal1", gate.left, gate.bottom, active.right + 1.0, gate.top)
-vias("Via1", active.right + 0.7, gate.bottom, active.right + 1.0, gate.top)
-stub("HOLD", active.right + 0.85, gate.top)
+
+def nmos(params, x, y, source, gate, drain):
+    source_bar, gate_bar, drains, active = mos("nmosHV", params, x, y)
+    box(layout, top, "Metal1", x - 1.0, source_bar.bottom, source_bar.right, source_bar.top)
+    drop(source, x - 0.7, source_bar.center().y)
+    wire_terminals(gate_bar, drains, active, gate, drain)
+    return active
+
+
+def wire_terminals(gate_bar, drains, active, gate, drain):
+    """Drain strips up or down to their track, and the gate bar out to the right and on to its track."""
+    for each in drains:
+        vias("Via1", each.center().x - 0.15, each.bottom + 0.5, each.center().x + 0.15, each.top - 0.5)
+        stub(drain, each.center().x, each.top - 0.5 if drain in LOCAL else each.bottom + 0.5, DRAIN_STUB)
+    box(layout, top, "Metal1", gate_bar.left, gate_bar.bottom, active.right + 1.0, gate_bar.top)
+    vias("Via1", active.right + 0.7, gate_bar.bottom, active.right + 1.0, gate_bar.top)
+    stub(gate, active.right + 0.85, gate_bar.top)
+
+
+y = ROW_Y + 1.0
+nmos(MHN, X_COL + 19.0, y, "VSS", "HOLD", "TRIG")
+
+# LEVEL DETECTOR
+# MSET feeds the stack MD1 over MDL from S, MDL mirrors into MNS, RP pulls P up, MFP latches and MSETH sets HOLD.
+# MD1 and MDL sit side by side in one orientation, since their ratio sets the mirror.
+pmos_in_well(MSET, X_LEVEL + 2.5, y, "VDD", "DET", "S")
+msetd_drains = pmos_in_well(MSETH, X_LEVEL + 10.5, y, "VDD", "P", "HOLD")
+pmos_in_well(MFP, X_LEVEL + 18.5, y, "S", "P", "L")
+nmos(MD, X_LEVEL + 25.0, y, "L", "S", "S")
+nmos(MD, X_LEVEL + 31.0, y, "VSS", "L", "L")
+nmos(MNS, X_LEVEL + 37.0, y, "VSS", "L", "P")
+
+for net in LOCAL:
+    yy = track_y(net)
+    box(layout, top, "Metal3", X_LEVEL, yy - TRACK_W / 2, WIDTH - 1.5, yy + TRACK_W / 2)
+
+# RP stands above the local tracks at the east end, where its VDD stub meets no other.
+pads = resistor(RP, X_LEVEL + 44.0, LOCAL_Y0 + 5.0)
+for pad, net in zip(pads, ("VDD", "P")):
+    box(layout, top, "Metal1", pad.left, pad.bottom - 0.6, pad.right, pad.top)
+    vias("Via1", pad.center().x - STUB / 2, pad.bottom - 0.5, pad.center().x + STUB / 2, pad.bottom - 0.2)
+    stub(net, pad.center().x, pad.bottom - 0.3)
 
 # PORTS
 label(layout, top, "Metal3", "VDD", 1.0, track_y("VDD"))
@@ -206,7 +249,7 @@ label(layout, top, "Metal1", "VSS", 0.5, HEIGHT / 2)
 
 # DRAWN VALUES
 # rhigh as the kit's model reads it: leff = (b+1) l + (2/kappa weff + ps) b, weff = w - 0.04 um.
-for name, params in (("RE", RE), ("RT", RT), ("RH", RH)):
+for name, params in (("RE", RE), ("RT", RT), ("RH", RH), ("RP", RP)):
     w, l, b = float(params["w"][:-1]), float(params["l"][:-1]), int(params["b"])
     weff = w - 0.04
     leff = (b + 1) * l + (2 / 1.85 * weff + 0.18) * b
@@ -215,12 +258,12 @@ for name, params in (("RE", RE), ("RT", RT), ("RH", RH)):
     print(f"brunt_timer {name}: body {leff:.2f} um by {w} um, {ohms[1360] / 1e6:.3f} Mohm typical, "
           f"{ohms[1020] / 1e6:.3f} to {ohms[1700] / 1e6:.3f} Mohm at the corners; at most {amps * 1e6:.2f} uA "
           f"at 1.8 V, against the PCell's Imax of 0.3 mA for this width")
-# MSET charges HOLD to 90% of a 1.8 V rail in about 6 ns; 0.9 mA is its peak at the fast corner, from a run of
-# the extracted cell. Each drain strip has a stub of its own.
-peak = 0.9
-per_stub = peak / mset_drains
-print(f"brunt_timer MSET drain: {peak} mA peak over {mset_drains} Metal2 stubs of {STUB} um, "
-      f"{per_stub / STUB:.2g} mA/um, {per_stub / STUB / JMAX['Metal2']:.2g} times the DC rule for 10 ns")
+# MSETH charges HOLD to a 2 V rail in about 3 ns; 1.0 mA bounds its peak at the fast corner. Each drain strip
+# has a stub of its own.
+peak = 1.0
+per_stub = peak / msetd_drains
+print(f"brunt_timer MSETH drain: {peak} mA peak over {msetd_drains} Metal2 stubs of {DRAIN_STUB} um, "
+      f"{per_stub / DRAIN_STUB:.2g} mA/um, {per_stub / DRAIN_STUB / JMAX['Metal2']:.2g} times the DC rule for 10 ns")
 stack_ohm = sum(cuts(cut, count) for cut, count in plane_cuts.items())
 print(f"brunt_timer VSS plane to ring: {plane_cuts['Via1']} cuts a level, {stack_ohm * 1e3:.0f} mohm")
 print(f"brunt_timer: {WIDTH} um by {HEIGHT} um, {WIDTH * HEIGHT:.0f} um2")
