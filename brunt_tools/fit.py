@@ -179,11 +179,13 @@ def detector_wave(time, rail, te):
     return _replay(time, lambda t, y: [(np.interp(t, time, rail) - y[0]) / te], rail[0])
 
 
-def hold_wave(time, rail, det, set_k, set_vt, th, set_vs, initial):
+def hold_wave(time, rail, det, set_k, set_vt, th, set_vs, initial, trip=-np.inf, soft=0.02):
+    """The hold node, set while the rail leads DET and stands above the level detector's trip."""
     def derivative(t, y):
-        drive = np.interp(t, time, rail) - np.interp(t, time, det)
-        top = np.interp(t, time, rail) - y[0]
-        return [set_k * ramp(drive - set_vt) ** 2 * np.tanh(top / set_vs) - y[0] / th]
+        supply = np.interp(t, time, rail)
+        drive = supply - np.interp(t, time, det)
+        level = step((supply - trip) / soft)
+        return [level * set_k * ramp(drive - set_vt) ** 2 * np.tanh((supply - y[0]) / set_vs) - y[0] / th]
     return _replay(time, derivative, initial)
 
 
@@ -194,14 +196,18 @@ def trip_wave(time, rail, hold, tr_t, tr_k, tr_vt, initial):
     return _replay(time, derivative, initial)
 
 
-def gate_wave(time, rail, trig, dr_k, dr_s, tg, kc, initial):
-    """The driver pulls the gate towards the rail; kc is the clamp's drain-gate coupling against the gate's own."""
+def gate_wave(time, rail, trig, dr_k, dr_s, tg, kc, initial, toff=np.inf):
+    """The driver pulls the gate to the rail with tg while on; once off, RG and MN3 let it down with toff.
+
+    kc is the clamp's drain-gate coupling against the gate's own capacitance.
+    """
     slope = np.gradient(rail, time)
 
     def derivative(t, y):
         supply = np.interp(t, time, rail)
         on = step((dr_k * supply - np.interp(t, time, trig)) / dr_s)
-        return [(kc * np.interp(t, time, slope) + (on * supply - y[0]) / tg) / (1.0 + kc)]
+        rate = on / tg + (1.0 - on) / toff
+        return [(kc * np.interp(t, time, slope) + (on * supply - y[0]) * rate) / (1.0 + kc)]
     return _replay(time, derivative, initial)
 
 
@@ -222,11 +228,11 @@ def fit_detector(time, rail, det):
     return {"te": float(np.exp(log_te)), "rms_mv": rms}
 
 
-def fit_hold(time, rail, det, hold, set_vs=0.3):
-    """MSET's slew into the hold node (k, threshold) and the hold node's decay time."""
+def fit_hold(time, rail, det, hold, set_vs=0.3, trip=-np.inf):
+    """The set slew into the hold node (k, threshold) and the hold node's decay time, at a known trip."""
     time, rail, det, hold = _record(time, rail, det, hold)
     (log_k, vt, log_th), rms = _fit_wave(
-        hold, lambda p: hold_wave(time, rail, det, np.exp(p[0]), p[1], np.exp(p[2]), set_vs, hold[0]),
+        hold, lambda p: hold_wave(time, rail, det, np.exp(p[0]), p[1], np.exp(p[2]), set_vs, hold[0], trip),
         [np.log(1e9), 0.6, np.log(5e-6)], [np.log(1e5), 0.0, np.log(1e-8)], [np.log(1e14), 1.5, np.log(1e-3)],
         [1.0, 0.1, 1.0], "hold node")
     return {"set_k": float(np.exp(log_k)), "set_vt": float(vt), "th": float(np.exp(log_th)), "set_vs": set_vs,
@@ -243,15 +249,43 @@ def fit_trip(time, rail, hold, trig):
     return {"tr_t": float(np.exp(log_t)), "tr_k": float(np.exp(log_k)), "tr_vt": float(vt), "rms_mv": rms}
 
 
-def fit_gate(time, rail, trig, gate):
+def fit_gate(time, rail, trig, gate, toff=np.inf):
     """The driver's threshold (a share of the rail), its softness and its time constant into the clamp gate."""
     time, rail, trig, gate = _record(time, rail, trig, gate)
     (share, log_s, log_t, coupling), rms = _fit_wave(
-        gate, lambda p: gate_wave(time, rail, trig, p[0], np.exp(p[1]), np.exp(p[2]), p[3], gate[0]),
+        gate, lambda p: gate_wave(time, rail, trig, p[0], np.exp(p[1]), np.exp(p[2]), p[3], gate[0], toff),
         [0.5, np.log(0.05), np.log(1e-9), 0.5], [0.05, np.log(1e-3), np.log(1e-12), 0.0],
         [0.95, np.log(1.0), np.log(1e-6), 20.0], [0.1, 1.0, 1.0, 0.1], "driver")
     return {"dr_k": float(share), "dr_s": float(np.exp(log_s)), "tg": float(np.exp(log_t)), "kc": float(coupling),
             "rms_mv": rms}
+
+
+def fit_release(time, gate):
+    """The time constant with which the gate falls once the driver lets go."""
+    time, gate = _record(time, gate)
+    (log_t,), rms = _fit_wave(gate, lambda p: _replay(time, lambda t, y: [-y[0] / np.exp(p[0])], gate[0]),
+                              [np.log(1e-7)], [np.log(1e-10)], [np.log(1e-4)], [1.0], "gate release")
+    return {"toff": float(np.exp(log_t)), "rms_mv": rms}
+
+
+# LEVEL DETECTOR
+def trip_level(levels, holds, share=0.5):
+    """The lowest rail step that sets the hold node to at least share of itself, midway to the step below.
+
+    Each step is one timer with its rail stepped from 0 to that level; holds are the hold node's peaks.
+    """
+    levels, holds = _arrays(levels, holds, least=3)
+    order = np.argsort(levels)
+    levels, holds = levels[order], holds[order]
+    set_ = holds >= share * levels
+    if not set_.any():
+        raise FitError(f"no rail step up to {levels[-1]:.3g} V sets the hold node")
+    if set_[0]:
+        raise FitError(f"the lowest rail step, {levels[0]:.3g} V, already sets the hold node")
+    first = int(np.argmax(set_))
+    if not set_[first:].all():
+        raise FitError("a rail step above the trip leaves the hold node unset")
+    return float(0.5 * (levels[first - 1] + levels[first]))
 
 
 # PEAK AGREEMENT

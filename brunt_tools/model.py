@@ -185,19 +185,28 @@ def fit_blocks(env, folder):
     params["rail_g"] = max(leak[1], 0.0) / leak[0]
 
     # TRIGGER
+    _, log = run("timer_trip.sp")
+    steps = echoed(log, "trip", 2)
+    params["lv_trip"] = fit.trip_level(steps[:, 0], steps[:, 1])
     where, _ = run("timer_tran.sp")
     names = ["RAIL", "DET", "HOLD", "TRIG"]
     strike = read_wrdata(os.path.join(where, "strike.txt"), names)
     detector = fit.fit_detector(strike["time"], strike["RAIL"], strike["DET"])
-    hold = fit.fit_hold(strike["time"], strike["RAIL"], strike["DET"], strike["HOLD"])
+    hold = fit.fit_hold(strike["time"], strike["RAIL"], strike["DET"], strike["HOLD"], trip=params["lv_trip"])
     trip = fit.fit_trip(strike["time"], strike["RAIL"], strike["HOLD"], strike["TRIG"])
     params["te"] = detector["te"]
     params.update({name: hold[name] for name in ("set_k", "set_vt", "set_vs", "th")})
     params.update({name: trip[name] for name in ("tr_t", "tr_k", "tr_vt")})
     quality.update({"det_fit_mv": detector["rms_mv"], "hold_fit_mv": hold["rms_mv"], "trig_fit_mv": trip["rms_mv"]})
+    where, _ = run("gate_release.sp")
+    waves = read_wrdata(os.path.join(where, "release.txt"), ["GATE"])
+    after = waves["time"] >= 52e-9
+    release = fit.fit_release(waves["time"][after], waves["GATE"][after])
+    params["toff"] = release["toff"]
+    quality["release_fit_mv"] = release["rms_mv"]
     where, _ = run("gate_tran.sp")
     waves = read_wrdata(os.path.join(where, "gate.txt"), ["RAIL", "TRIG", "GATE"])
-    driver = fit.fit_gate(waves["time"], waves["RAIL"], waves["TRIG"], waves["GATE"])
+    driver = fit.fit_gate(waves["time"], waves["RAIL"], waves["TRIG"], waves["GATE"], toff=params["toff"])
     params.update({name: driver[name] for name in ("dr_k", "dr_s", "tg", "kc")})
     quality["gate_fit_mv"] = driver["rms_mv"]
     return params, quality

@@ -107,6 +107,7 @@ def supply_edge(folder):
     # A set hold keeps the clamp above 100 mA for microseconds; the edge alone turns it on for a few hundred ns.
     figures["on_up_us"] = 1e6 * measure.longest_interval(time[powerup], np.abs(clamp[powerup]), 0.1)
     figures["on_rec_us"] = 1e6 * measure.longest_interval(time[recovery], np.abs(clamp[recovery]), 0.1)
+    figures["on_us"] = max(figures["on_up_us"], figures["on_rec_us"])
 
     # RAIL AFTER EACH EDGE
     figures["rail_up_low_v"] = float(np.min(rail[measure.window(time, ramp, down)]))

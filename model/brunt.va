@@ -70,7 +70,9 @@ module brunt_macro(pad, rxin, vdd, vss, tm);
     // TRIGGER
     // Each state is a node with 1 pF, so a conductance of 1 pF/tau gives the time constant tau.
     parameter real te = 0.3e-6 from (0:inf);            // edge detector, RE with CE
-    parameter real set_k = 1e9 from [0:inf);            // MSET slew into HOLD, V/s per V^2
+    parameter real lv_trip = 1.6 from (0:inf);          // level detector's trip, MD1 over MDL into MNS and RP
+    parameter real lv_s = 0.02 from (0:inf);
+    parameter real set_k = 1e9 from [0:inf);            // MSETH slew into HOLD while tripped, V/s per V^2
     parameter real set_vt = 0.7;
     parameter real set_vs = 0.3 from (0:inf);
     parameter real th = 8e-6 from (0:inf);              // hold node, RH with CH
@@ -80,6 +82,7 @@ module brunt_macro(pad, rxin, vdd, vss, tm);
     parameter real dr_k = 0.5 from (0:1);               // NOR threshold as a share of the rail
     parameter real dr_s = 0.05 from (0:inf);
     parameter real tg = 2e-9 from (0:inf);              // driver into the clamp gate
+    parameter real toff = 100e-9 from (0:inf);          // RG and MN3 letting the gate down
     parameter real kc = 0.5 from [0:inf);               // clamp drain-gate coupling against the gate's own
     parameter real tm_r = 1e6 from (0:inf);             // TM pull-down, RTM
     parameter real tm_t = 4e-6 from (0:inf);            // TM into TMI, RTI with CTI
@@ -160,7 +163,9 @@ module brunt_macro(pad, rxin, vdd, vss, tm);
         I(det, vss) <+ cnorm * ddt(V(det, vss));
 
         // HOLD NODE
-        I(vdd, hold) <+ cnorm * set_k * pow(ramp(V(vdd, det) - set_vt, soft), 2) * tanh(V(vdd, hold) / set_vs);
+        // Set only while the rail leads DET, which powers the level detector, and stands above the trip.
+        I(vdd, hold) <+ cnorm * set_k * pow(ramp(V(vdd, det) - set_vt, soft), 2) * tanh(V(vdd, hold) / set_vs)
+                        * step((V(vdd, vss) - lv_trip) / lv_s);
         I(hold, vss) <+ cnorm * ddt(V(hold, vss)) + cnorm / th * V(hold, vss);
 
         // TRIP
@@ -169,9 +174,10 @@ module brunt_macro(pad, rxin, vdd, vss, tm);
                         + cnorm * tr_k * pow(ramp(V(hold, vss) - tr_vt, soft), 2) * tanh(V(trig, vss) / 0.2);
 
         // DRIVER
+        // The driver pulls the gate to the rail with tg while on; once off, RG and MN3 let it down with toff.
         // TMI above the NOR threshold holds the gate low, as the test mode does.
         on = step((dr_k * V(vdd, vss) - V(trig, vss)) / dr_s) * step((dr_k * V(vdd, vss) - V(tmi, vss)) / dr_s);
-        I(gate, vss) <+ cnorm * ddt(V(gate, vss)) + cnorm / tg * (V(gate, vss) - on * V(vdd, vss));
+        I(gate, vss) <+ cnorm * ddt(V(gate, vss)) + cnorm * (on / tg + (1.0 - on) / toff) * (V(gate, vss) - on * V(vdd, vss));
         I(vdd, gate) <+ kc * cnorm * ddt(V(vdd, gate));
 
         // TEST-MODE INPUT

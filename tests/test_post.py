@@ -114,6 +114,7 @@ def test_supply_edge_reads_each_edge_and_the_larger(tmp_path, first, second):
     assert figures["over_1ma_us"] == pytest.approx(4.3, rel=0.01)
     assert figures["on_up_us"] == pytest.approx(1e6 * first[1], rel=0.01)
     assert figures["on_rec_us"] == pytest.approx(1e6 * second[1], rel=0.01)
+    assert figures["on_us"] == pytest.approx(4.0, rel=0.01)
     assert figures["rail_up_low_v"] == pytest.approx(1.32 - 0.7 * first[0], rel=1e-3)
     assert figures["rail_rec_low_v"] == pytest.approx(1.32 - 0.7 * second[0], rel=1e-3)
 
