@@ -11,6 +11,7 @@ from .wrdata import WaveformError, read_wrdata
 DECKS = "benches/model"
 OSDI = "build/model/brunt.osdi"
 KIT_INIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+TURN_ON = 90e-9
 
 # Model parameters that take the drawn metal and straps of cells/brunt_metal.spice on top of the fitted device.
 METAL = {
@@ -206,7 +207,10 @@ def fit_blocks(env, folder):
     quality["release_fit_mv"] = release["rms_mv"]
     where, _ = run("gate_tran.sp")
     waves = read_wrdata(os.path.join(where, "gate.txt"), ["RAIL", "TRIG", "GATE"])
-    driver = fit.fit_gate(waves["time"], waves["RAIL"], waves["TRIG"], waves["GATE"], toff=params["toff"])
+    # The turn-on alone: at slow_hot the first pulse starts to let go near 100 ns, and fitting that part here
+    # traded the gate's coupling against the release and left the model's 2 kV pad 6.7% high.
+    turn_on = waves["time"] <= TURN_ON
+    driver = fit.fit_gate(*(waves[name][turn_on] for name in ("time", "RAIL", "TRIG", "GATE")), toff=params["toff"])
     params.update({name: driver[name] for name in ("dr_k", "dr_s", "tg", "kc")})
     quality["gate_fit_mv"] = driver["rms_mv"]
     return params, quality

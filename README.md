@@ -147,6 +147,7 @@ longest single step is the kit's DRC of brunt_clamp, about 10 minutes on one thr
 | `make images` | the layout pictures in doc/img |
 | `make blocks` | the secondary's forward drop and the receiver bandwidth bench |
 | `make overdrive` | the clamp under a rail held at 2.5 V through 10 ohm for 12 us, then back to the supply, at typical, slow_hot and fast |
+| `make supply` | power-up ramps from 0.1 to 10 us and recovery edges from 50 ns to 5 us after a brown-out, through 0.5 ohm, at every corner; the clamp's peak, its time at 100 mA or more and the lowest rail, in build/supply/table.md |
 | `make crossings` | each block's bench at the crossing corners of the specification's ranges, outside CI |
 | `make netlists` | the leaf-cell netlists from cells/*.sch |
 | `make model` | the Verilog-A model, build/model/brunt.osdi |
