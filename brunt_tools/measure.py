@@ -113,19 +113,28 @@ def settle_time(time, wave, t_from, band, final):
     return float(max(time[last + 1] - t_from, 0.0))
 
 
-def relaxation(time, wave, start, stop):
-    """Period, mean, low and high of a periodic wave from start to stop, from its upward crossings of its mean."""
+def releases(time, wave, level, stop):
+    """Lengths of the stretches below level that lie between stretches at or above it, up to stop.
+
+    Edges are taken at the samples, so each length is good to one print step.
+    """
     _check(time, wave)
-    inside = (np.asarray(time) >= start) & (np.asarray(time) <= stop)
-    time, wave = np.asarray(time)[inside], np.asarray(wave)[inside]
-    if len(time) < 2:
-        raise WaveformError("the record holds no window from start to stop")
-    mean = float(np.trapezoid(wave, time) / (time[-1] - time[0]))
-    rising = np.nonzero((wave[:-1] < mean) & (wave[1:] >= mean))[0]
-    if len(rising) < 3:
-        raise WaveformError("fewer than two periods in the window")
-    return {"period": float(np.mean(np.diff(time[rising]))), "mean": mean,
-            "low": float(np.min(wave)), "high": float(np.max(wave))}
+    time, wave = np.asarray(time), np.asarray(wave)
+    inside = time <= stop
+    time, above = time[inside], wave[inside] >= level
+    if not above.any():
+        raise WaveformError("the wave never reaches the level before stop")
+    first, last = np.nonzero(above)[0][[0, -1]]
+    lengths, index = [], first
+    while index < last:
+        if above[index]:
+            index += 1
+            continue
+        start = index
+        while not above[index]:
+            index += 1
+        lengths.append(float(time[index] - time[start]))
+    return lengths
 
 
 def tail_mean(time, wave, share=0.1):

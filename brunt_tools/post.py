@@ -39,18 +39,19 @@ def hold(folder):
 
 
 def overdrive(folder, start, stop):
-    """The overvoltage from start to stop, and the clamp current once the supply is back."""
+    """The overvoltage from start to stop: the clamp's holds and the releases between them, and the clamp current
+    once the supply is back."""
     waves = read_wrdata(os.path.join(folder, "overdrive.txt"), ["ICLAMP", "RAIL"])
-    time = waves["time"]
-    current = measure.relaxation(time, waves["ICLAMP"], start, stop)
-    rail = measure.relaxation(time, waves["RAIL"], start, stop)
+    time, clamp, rail = waves["time"], np.abs(waves["ICLAMP"]), waves["RAIL"]
+    span = measure.window(time, start, stop)
+    gaps = measure.releases(time, clamp, 0.1, stop)
     return {
-        "first_hold_us": 1e6 * measure.longest_interval(time, waves["ICLAMP"], 0.1),
-        "period_ns": 1e9 * current["period"],
-        "clamp_mean_ma": 1e3 * current["mean"],
-        "clamp_low_ma": 1e3 * current["low"],
-        "rail_low_v": rail["low"],
-        "rail_high_v": rail["high"],
+        "hold_us": 1e6 * measure.longest_interval(time[time <= stop], clamp[time <= stop], 0.1),
+        "releases": float(len(gaps)),
+        "release_ns": 1e9 * max(gaps, default=0.0),
+        "clamp_mean_ma": 1e3 * float(np.trapezoid(clamp[span], time[span]) / (time[span][-1] - time[span][0])),
+        "rail_low_v": float(np.min(rail[span])),
+        "rail_high_v": float(np.max(rail[span])),
         "after_ua": 1e6 * abs(measure.tail_mean(time, waves["ICLAMP"], share=0.05)),
     }
 

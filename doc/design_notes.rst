@@ -294,6 +294,176 @@ Clamp trigger
        - 0.82 to 1.50 V
        - 99 nA
 
+Supply edges and the level condition
+------------------------------------
+
+**A fast supply edge set the hold.** The supply-edge bench (``benches/supply_edge.sp``) powers the macro with its
+receiver through the ramp bench's 0.5 ohm and bond: a power-up from 0 V in ``ramp``, 8 us at the supply, a
+brown-out that falls in 0.1 us and stays at 0 V for 4 us, and a recovery in ``edge``. With the timer as it was, a
+0.1 us power-up and a 50 ns recovery each turned the clamp on at 439 mA for 4.98 us at fast and held the rail at
+1.01 V, below the supply's 1.08 V minimum. At fast_cold a 1 us ramp or edge still gave 458 mA for 2.2 to 2.3 us
+(``make supply``, extracted, each corner at its own supply). MSET set HOLD whenever the rail rose by about 0.75 V
+within the edge detector's 0.3 us, whatever level it reached, and nothing tied the hold to an overvoltage.
+
+**The rail alone cannot show an overvoltage while the clamp is on.** The gate-coupled start (CG) and TRIG's lag
+turn the clamp on during any fast rail edge, and the clamp then holds the rail below the source. In the hold bench
+the rail peaked at 1.08 to 1.28 V at the six corners, below the 1.32 V supply maximum, and in a 2 kV PS strike at
+1.35 V at fast_cold_fastpass (runs of the schematic timer and driver in the macro, outside signoff). A level condition on the
+rail during that first pulse would have to sit below 1.32 V. The mend therefore lets the first pulse end, as it
+did before, and looks at the rail once the clamp has let go. A supply within its range then settles at 1.32 V or
+less, while the hold bench's 2.5 V drive takes the rail to about 2.2 V and a strike's tail takes it as high as
+it must.
+
+**A diode stack in series with MSET has no usable knee.** With one diode-connected hv PMOS in series, the stack
+passed 11 uA at 1.32 V at fast and only 22 uA at 2.0 V at slow; with two, 121 nA at 1.32 V at fast and 2 nA at
+2.0 V at slow (DC sweeps of the stack alone, schematic). Each device adds its subthreshold slope and its spread
+between fast and hot and slow and cold, so no stack both stays off at 1.32 V and charges HOLD at 2 V.
+
+**The level detector.** MSET now powers a detector from VDD while DET lags the rail, so that it draws nothing once
+DET has caught up. The detector is a stack of two 2 by 2 um hv NMOS diodes (MD1 over MDL) whose lower diode
+mirrors four times its current into MNS, against a 100 kohm rhigh pull-up (RP). Where the mirror pulls P one PMOS
+threshold below the rail, MFP lifts the mirror's input to S and latches the detector, and MSETH charges HOLD to
+the rail. MHN, RH and CH hold TRIG as before. The trip lies near the zero-temperature-coefficient current of the
+stack, and RP's falling resistance with temperature offsets part of the stack's falling threshold:
+
+.. list-table:: Rail level that sets HOLD, midway between the highest 50 mV step of the rail that leaves HOLD low and the lowest that sets it (``signoff run signoff/brunt.toml``, bench model, block deck timer_trip, extracted timer)
+   :header-rows: 1
+
+   * - typical
+     - slow
+     - fast
+     - slow_hot
+     - fast_cold
+     - fast_cold_fastpass
+   * - 1.675 V
+     - 1.825 V
+     - 1.475 V
+     - 1.825 V
+     - 1.525 V
+     - 1.625 V
+
+A DC sweep of the detector alone on the schematic gives the same order, and 1.38 V with fast transistors, slow
+passives and 85 C, the lowest of the crossing corners. Twelve fixed-seed mismatch samples of that sweep at fast
+spread the trip with a sigma of 13 mV, so the lowest crossing keeps 4.6 sigma above 1.32 V. The supply-edge bench
+at the ten crossing corners, each at 1.32 V with a 0.1 us power-up and a 50 ns recovery, set no hold: the clamp
+carried 308 to 428 mA for at most 0.36 us a edge. At the supply requirement's 1 us it passed at most 0.064 mA, with
+fast transistors, slow passives and 85 C (``signoff sim crossings/brunt.toml supply_edge --corner`` the ten
+crossings ``--at vdd=1.32``, extracted).
+
+**The detector settled half way without a latch.** Before MFP, the detector and the clamp regulated each other:
+the rail rose to the trip, HOLD crept just past MHN's threshold, the clamp pulled the rail back down and the
+detector let go, which left HOLD at 0.61 V and a hold of 2.6 us at fast. MFP latches the detector for as long as
+MSET powers it, so HOLD follows the rail.
+
+**A hard release during a strike overshot.** When TRIG let go with 0.5 A of a 2 kV strike still flowing, MN3
+(100 um) emptied the clamp gate in nanoseconds and the strike drove the rail to 3.9 V at slow_hot before the
+detector could act, 4.83 V on the receiver gate. A 4 um MN3 still left 3.95 V, because the detector's P node then
+took 30 ns to fall. MN3 is now 2 by 2 um and a 5 kohm rppd (RG) lets the gate down over about 180 ns (the model's
+fitted toff at typical), so the rail rises at about 10 mV/ns once the first pulse ends and the detector catches it
+near its trip. RG also holds the gate where the driver has no headroom, so a 1 us power-up lifts the gate by
+0.2 V instead of 0.6 V.
+
+**A longer first pulse failed the supply edge.** Doubling CT so that the first pulse outlasted more of a strike
+turned a 1 us ramp at fast_cold into a 315 mA pulse, because TRIG's lag grew with it. CT stays at 10 by 10 um.
+
+**The timer's own bench sat on the trip.** Its 1.8 V rail lies just below the slow trip of 1.825 V. The bench now drives
+2.2 V, the level that the hold row's drive reaches once the clamp lets go.
+
+**The level detector's stubs missed their vias.** A stub drawn upwards from a drop started above its Via1 and left
+S and L open (LVS, ``signoff run signoff/brunt_timer.toml``). The drop now starts an upward stub below the via.
+
+**Figures before and after.** All from drawn cells extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Before
+     - After
+     - Run
+   * - 0.1 us power-up and 50 ns recovery, worst clamp current and time at 100 mA or more
+     - 458 mA for 8.0 us (fast_cold)
+     - 447 mA for 0.40 us, no hold (fast_cold)
+     - ``make supply``
+   * - the same, lowest rail after the recovery
+     - 0.97 V (slow_hot)
+     - back at the supply once the first pulse ends (0.98 V during it, slow_hot)
+     - ``make supply``
+   * - shortest ramp and edge with 1 mA or less at every corner
+     - 5 us ramp and 2 us edge (fast_cold)
+     - 1 us ramp and 1 us edge; at fast_cold 0.8 us is met and 0.7 us is not
+     - ``make supply``; ``signoff sim signoff/brunt.toml supply_edge --corner fast_cold --at ramp=0.6u,0.7u,0.8u --at edge=0.6u``
+   * - hbm PS gate, 2 kV
+     - 2.62 V (slow_hot)
+     - 2.86 V (slow_hot)
+     - ``signoff run signoff/brunt.toml``
+   * - hbm ND pad, 2 kV
+     - 4.26 V (slow_hot)
+     - 4.27 V (slow_hot)
+     - ``signoff run signoff/brunt.toml``
+   * - hbm PS gate, 4 kV (stretch)
+     - 3.10 V (slow_hot)
+     - 3.12 V (slow_hot)
+     - ``signoff run signoff/brunt.toml``
+   * - hold_time, 2.5 V through 10 ohm
+     - 3.28 us (slow_hot)
+     - 3.86 us (slow_hot)
+     - ``signoff run signoff/brunt.toml``
+   * - ramp_clamp, 10 us ramp to 1.32 V
+     - 0.046 mA (slow)
+     - 0.0055 mA (slow)
+     - ``signoff run signoff/brunt.toml``
+   * - step_gate, 100 mV in 1 ns
+     - 0.070 V (slow)
+     - 0.087 V (slow)
+     - ``signoff run signoff/brunt.toml``
+
+**The requirement and the trade.** The datasheet asks for a power-up and a recovery from a brown-out of at least
+1 us from 0 V to the supply, with at most 0.5 ohm of supply impedance. A faster edge lets TRIG lag the rail and
+turns the clamp on for its first pulse: up to 447 mA for at most 0.43 us a edge, after which the rail returns to
+the supply and no hold follows, whatever the edge and at every corner. The cost is in the strike: the first pulse
+now ends while a 2 kV strike still carries a few hundred mA, and the rail rises to the trip before the hold takes
+over, so the PS gate at slow_hot rises from 2.62 to 2.86 V against the 3.0 V limit. The timer grew from 107 by
+59 um to 158 by 59 um. Under a sustained overvoltage the clamp now holds for the full hold each time it trips
+(``make overdrive``, drawn cells extracted, 12 us at 2.5 V through 10 ohm, then the supply). The bench's
+measurement looked for the old relaxation's periods of about 100 ns and found fewer than two, so it now prints the
+longest hold, the releases between holds and the longest of them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Longest hold
+     - Releases
+     - Longest release
+     - Mean clamp current
+     - Rail
+     - Clamp current back at the supply
+   * - typical
+     - 5.78 us
+     - 2
+     - 66 ns
+     - 154 mA
+     - 0.91 to 1.82 V
+     - 0.4 nA
+   * - slow_hot
+     - 3.91 us
+     - 3
+     - 91 ns
+     - 147 mA
+     - 0.98 to 2.01 V
+     - 4.1 nA
+   * - fast
+     - 4.83 us
+     - 3
+     - 43 ns
+     - 161 mA
+     - 0.84 to 1.66 V
+     - 406 nA
+
+At fast the last hold, which began 2.5 us before the drive returned to the supply, is still letting the gate down at
+the end of the record.
+
 Crossing corners
 ----------------
 

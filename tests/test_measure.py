@@ -255,25 +255,21 @@ def test_mismatched_lengths_fail():
         measure.hbm_figures(waves, "ps", UNITS)
 
 
-# RELAXATION
-def test_relaxation_of_a_known_square_wave():
-    time = np.linspace(0, 12e-6, 120001)
-    wave = np.where((time % 100e-9) < 80e-9, 0.15, 0.05)
-    wave[time > 10e-6] = 0.0
-    figures = measure.relaxation(time, wave, 2e-6, 10e-6)
-    assert figures["period"] == pytest.approx(100e-9, rel=0.01)
-    assert figures["mean"] == pytest.approx(0.13, rel=0.01)
-    assert figures["low"] == pytest.approx(0.05)
-    assert figures["high"] == pytest.approx(0.15)
+# RELEASES
+@pytest.mark.parametrize("first, second", [(50e-9, 90e-9), (90e-9, 50e-9)])
+def test_releases_between_holds(first, second):
+    time = np.arange(0, 12e-6, 1e-9)
+    wave = np.full_like(time, 0.16)
+    wave[time < 0.1e-6] = 0.0
+    wave[(time >= 4e-6) & (time < 4e-6 + first)] = 0.02
+    wave[(time >= 8e-6) & (time < 8e-6 + second)] = 0.02
+    wave[time >= 11e-6] = 0.0
+    assert measure.releases(time, wave, 0.1, 12e-6) == pytest.approx([first, second], abs=1.5e-9)
 
 
-def test_relaxation_of_a_steady_wave_fails():
+def test_releases_of_a_wave_that_never_holds_fail():
     time = np.linspace(0, 10e-6, 1001)
     with pytest.raises(WaveformError):
-        measure.relaxation(time, np.full_like(time, 0.12), 2e-6, 10e-6)
+        measure.releases(time, np.full_like(time, 0.05), 0.1, 10e-6)
 
 
-def test_relaxation_after_the_record_fails():
-    time = np.linspace(0, 10e-6, 1001)
-    with pytest.raises(WaveformError):
-        measure.relaxation(time, np.sin(time * 1e8), 20e-6, 30e-6)

@@ -200,15 +200,20 @@ def test_main_reports_a_missing_record(monkeypatch, tmp_path, capsys):
     assert "error" in capsys.readouterr().err
 
 
-def test_overdrive_hold_then_relaxation(tmp_path):
-    time = np.linspace(0, 40e-6, 40001)
-    clamp = np.where(time < 3e-6, 0.16, np.where((time % 80e-9) < 60e-9, 0.15, 0.05))
-    clamp[time > 30e-6] = 2e-8
-    rail = np.where(clamp > 0.1, 1.0, 1.8)
-    write_wrdata(tmp_path / "overdrive.txt", {"time": time, "ICLAMP": clamp, "RAIL": rail})
-    figures = post.overdrive(tmp_path, 10e-6, 30e-6)
-    assert figures["first_hold_us"] == pytest.approx(3.0, rel=0.01)
-    assert figures["period_ns"] == pytest.approx(80, rel=0.02)
-    assert figures["clamp_mean_ma"] == pytest.approx(125, rel=0.02)
+def test_overdrive_holds_and_releases(tmp_path):
+    time = np.arange(0, 16e-6, 2e-9)
+    clamp = np.full_like(time, 0.16)
+    clamp[time < 5e-9] = 0.0
+    clamp[(time >= 0.3e-6) & (time < 0.36e-6)] = 0.05
+    clamp[(time >= 4.3e-6) & (time < 4.38e-6)] = 0.05
+    clamp[time >= 12e-6] = 2e-8
+    rail = np.where(clamp > 0.1, 0.9, 1.8)
+    write_wrdata(tmp_path / "overdrive.txt", {"time": time, "ICLAMP": -clamp, "RAIL": rail})
+    figures = post.overdrive(tmp_path, 0.5e-6, 12e-6)
+    assert figures["hold_us"] == pytest.approx(7.62, rel=0.01)
+    assert figures["releases"] == 2
+    assert figures["release_ns"] == pytest.approx(80, abs=2)
+    assert figures["clamp_mean_ma"] == pytest.approx(159, rel=0.01)
+    assert figures["rail_low_v"] == pytest.approx(0.9)
     assert figures["rail_high_v"] == pytest.approx(1.8)
     assert figures["after_ua"] == pytest.approx(0.02, rel=1e-3)
