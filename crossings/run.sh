@@ -16,6 +16,7 @@ while read -r config log args; do
 done <<'JOBS'
 brunt blocks primary tia_bw tia_loop
 brunt trigger ramp step hold --samples 0
+brunt supply supply_edge --at vdd=1.32
 brunt pad testmode quiescent cap
 brunt hbm hbm_ps hbm_nd hbm_tm_ps hbm_tm_nd --at kv=2
 brunt_primary primary primary_drop

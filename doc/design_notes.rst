@@ -423,7 +423,8 @@ S and L open (LVS, ``signoff run signoff/brunt_timer.toml``). The drop now start
 turns the clamp on for its first pulse: up to 447 mA for at most 0.43 us a edge, after which the rail returns to
 the supply and no hold follows, whatever the edge and at every corner. The cost is in the strike: the first pulse
 now ends while a 2 kV strike still carries a few hundred mA, and the rail rises to the trip before the hold takes
-over, so the PS gate at slow_hot rises from 2.62 to 2.86 V against the 3.0 V limit. The timer grew from 107 by
+over, so the PS gate at slow_hot rises from 2.62 to 2.86 V against the 3.0 V limit, and to 3.02 V at one crossing
+(see the crossing corners). The timer grew from 107 by
 59 um to 158 by 59 um. Under a sustained overvoltage the clamp now holds for the full hold each time it trips
 (``make overdrive``, drawn cells extracted, 12 us at 2.5 V through 10 ohm, then the supply). The bench's
 measurement looked for the old relaxation's periods of about 100 ns and found fewer than two, so it now prints the
@@ -490,6 +491,17 @@ cells extracted.
   junction at 4.57 V (slow and hot with slow passives), the hold at 3.15 us (slow transistors with fast passives,
   cold), the pad leakage at 13.8 nA (sf, at the row's 85 C), the ramp at 0.040 mA (fs, cold) and the step at
   0.073 V. The quiescent current, judged at typical alone, reached 149 nA with fast transistors, hot, at 1.08 V.
+
+- With the level detector, the shortest benches ran again at the ten crossings (``signoff sim crossings/brunt.toml``,
+  drawn cells extracted). The hold was at least 3.93 us (slow transistors with fast passives, cold). The supply
+  edge at 1.32 V set no hold after a 0.1 us power-up or a 50 ns recovery (at most 0.36 us at 100 mA or more) and
+  passed at most 0.064 mA at the 1 us requirement. The 2 kV PS gate was at most 2.81 V at nine crossings, but
+  **3.02 V with slow transistors, fast passives and -20 C**, over the 3.0 V limit (ND 2.98 V, pads 4.11 and
+  4.07 V). That corner has the highest trip, near 1.93 V on the schematic, so the rail climbs to 2.06 V after the
+  first pulse lets go before the hold is set, and the receiver gate rides about 0.96 V above it. This miss is
+  listed here and is not mended. Lowering the trip there means lowering it with fast transistors and slow passives
+  at 85 C too, where it stands 4.6 sigma above 1.32 V; a reference with less spread between those two corners, or a
+  first pulse that outlasts the strike without lengthening TRIG's lag on a supply ramp, would mend both.
 
 Test-mode pin
 -------------

@@ -297,6 +297,11 @@ charge and temperature dependence, so it is valid only at the corner it was fitt
 fitted above 0.9 V, where the driver holds the clamp gate, and is about twice the true value below it. The model
 is not a noise model.
 
+**A crossing corner.** With slow transistors, fast passives and -20 C, a combination that the specification's
+ranges allow but no locked corner runs, the 2 kV PS gate reaches 3.02 V, over the 3.0 V row, because the level
+detector's trip is highest there (design notes, crossing corners). Every locked corner and the other nine
+crossings meet the row.
+
 **Sustained overvoltage.** The clamp treats a supply held above its rating as a strike that goes on, and holds the
 rail near 1 V to 2 V while the source can pass its current (see operation). The clamp is not rated for that current
 beyond a strike's duration: its metal is sized for the heating of an HBM pulse, not for DC.
