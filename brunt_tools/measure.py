@@ -68,6 +68,29 @@ def longest_interval(time, wave, level):
     return float(best)
 
 
+def window(time, start, stop):
+    """Indices of the samples from start up to stop; a window with fewer than two samples fails."""
+    inside = np.nonzero((np.asarray(time) >= start) & (np.asarray(time) <= stop))[0]
+    if len(inside) < 2:
+        raise WaveformError(f"no record from {start:.4g} to {stop:.4g} s")
+    return inside
+
+
+def time_above(time, wave, level):
+    """Total time over which |wave| is at or above level, with interpolated edges."""
+    _check(time, wave)
+    time = np.asarray(time, dtype=float)
+    excess = np.abs(np.asarray(wave, dtype=float)) - level
+    total = 0.0
+    for t0, t1, e0, e1 in zip(time[:-1], time[1:], excess[:-1], excess[1:]):
+        if e0 >= 0 and e1 >= 0:
+            total += t1 - t0
+        elif e0 >= 0 or e1 >= 0:
+            share = max(e0, e1) / (abs(e0) + abs(e1))
+            total += share * (t1 - t0)
+    return float(total)
+
+
 def settle_time(time, wave, t_from, band, final):
     """Time from t_from to the last exit of wave from a band around final, never negative.
 
@@ -90,19 +113,28 @@ def settle_time(time, wave, t_from, band, final):
     return float(max(time[last + 1] - t_from, 0.0))
 
 
-def relaxation(time, wave, start, stop):
-    """Period, mean, low and high of a periodic wave from start to stop, from its upward crossings of its mean."""
+def releases(time, wave, level, stop):
+    """Lengths of the stretches below level that lie between stretches at or above it, up to stop.
+
+    Edges are taken at the samples, so each length is good to one print step.
+    """
     _check(time, wave)
-    inside = (np.asarray(time) >= start) & (np.asarray(time) <= stop)
-    time, wave = np.asarray(time)[inside], np.asarray(wave)[inside]
-    if len(time) < 2:
-        raise WaveformError("the record holds no window from start to stop")
-    mean = float(np.trapezoid(wave, time) / (time[-1] - time[0]))
-    rising = np.nonzero((wave[:-1] < mean) & (wave[1:] >= mean))[0]
-    if len(rising) < 3:
-        raise WaveformError("fewer than two periods in the window")
-    return {"period": float(np.mean(np.diff(time[rising]))), "mean": mean,
-            "low": float(np.min(wave)), "high": float(np.max(wave))}
+    time, wave = np.asarray(time), np.asarray(wave)
+    inside = time <= stop
+    time, above = time[inside], wave[inside] >= level
+    if not above.any():
+        raise WaveformError("the wave never reaches the level before stop")
+    first, last = np.nonzero(above)[0][[0, -1]]
+    lengths, index = [], first
+    while index < last:
+        if above[index]:
+            index += 1
+            continue
+        start = index
+        while not above[index]:
+            index += 1
+        lengths.append(float(time[index] - time[start]))
+    return lengths
 
 
 def tail_mean(time, wave, share=0.1):

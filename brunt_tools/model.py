@@ -11,6 +11,7 @@ from .wrdata import WaveformError, read_wrdata
 DECKS = "benches/model"
 OSDI = "build/model/brunt.osdi"
 KIT_INIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+TURN_ON = 90e-9
 
 # Model parameters that take the drawn metal and straps of cells/brunt_metal.spice on top of the fitted device.
 METAL = {
@@ -185,19 +186,31 @@ def fit_blocks(env, folder):
     params["rail_g"] = max(leak[1], 0.0) / leak[0]
 
     # TRIGGER
+    _, log = run("timer_trip.sp")
+    steps = echoed(log, "trip", 2)
+    params["lv_trip"] = fit.trip_level(steps[:, 0], steps[:, 1])
     where, _ = run("timer_tran.sp")
     names = ["RAIL", "DET", "HOLD", "TRIG"]
     strike = read_wrdata(os.path.join(where, "strike.txt"), names)
     detector = fit.fit_detector(strike["time"], strike["RAIL"], strike["DET"])
-    hold = fit.fit_hold(strike["time"], strike["RAIL"], strike["DET"], strike["HOLD"])
+    hold = fit.fit_hold(strike["time"], strike["RAIL"], strike["DET"], strike["HOLD"], trip=params["lv_trip"])
     trip = fit.fit_trip(strike["time"], strike["RAIL"], strike["HOLD"], strike["TRIG"])
     params["te"] = detector["te"]
     params.update({name: hold[name] for name in ("set_k", "set_vt", "set_vs", "th")})
     params.update({name: trip[name] for name in ("tr_t", "tr_k", "tr_vt")})
     quality.update({"det_fit_mv": detector["rms_mv"], "hold_fit_mv": hold["rms_mv"], "trig_fit_mv": trip["rms_mv"]})
+    where, _ = run("gate_release.sp")
+    waves = read_wrdata(os.path.join(where, "release.txt"), ["GATE"])
+    after = waves["time"] >= 52e-9
+    release = fit.fit_release(waves["time"][after], waves["GATE"][after])
+    params["toff"] = release["toff"]
+    quality["release_fit_mv"] = release["rms_mv"]
     where, _ = run("gate_tran.sp")
     waves = read_wrdata(os.path.join(where, "gate.txt"), ["RAIL", "TRIG", "GATE"])
-    driver = fit.fit_gate(waves["time"], waves["RAIL"], waves["TRIG"], waves["GATE"])
+    # The turn-on alone: at slow_hot the first pulse starts to let go near 100 ns, and fitting that part here
+    # traded the gate's coupling against the release and left the model's 2 kV pad 6.7% high.
+    turn_on = waves["time"] <= TURN_ON
+    driver = fit.fit_gate(*(waves[name][turn_on] for name in ("time", "RAIL", "TRIG", "GATE")), toff=params["toff"])
     params.update({name: driver[name] for name in ("dr_k", "dr_s", "tg", "kc")})
     quality["gate_fit_mv"] = driver["rms_mv"]
     return params, quality

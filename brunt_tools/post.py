@@ -2,6 +2,8 @@ import os
 import re
 import sys
 
+import numpy as np
+
 from . import measure
 from .wrdata import WaveformError, read_wrdata
 
@@ -37,18 +39,19 @@ def hold(folder):
 
 
 def overdrive(folder, start, stop):
-    """The overvoltage from start to stop, and the clamp current once the supply is back."""
+    """The overvoltage from start to stop: the clamp's holds and the releases between them, and the clamp current
+    once the supply is back."""
     waves = read_wrdata(os.path.join(folder, "overdrive.txt"), ["ICLAMP", "RAIL"])
-    time = waves["time"]
-    current = measure.relaxation(time, waves["ICLAMP"], start, stop)
-    rail = measure.relaxation(time, waves["RAIL"], start, stop)
+    time, clamp, rail = waves["time"], np.abs(waves["ICLAMP"]), waves["RAIL"]
+    span = measure.window(time, start, stop)
+    gaps = measure.releases(time, clamp, 0.1, stop)
     return {
-        "first_hold_us": 1e6 * measure.longest_interval(time, waves["ICLAMP"], 0.1),
-        "period_ns": 1e9 * current["period"],
-        "clamp_mean_ma": 1e3 * current["mean"],
-        "clamp_low_ma": 1e3 * current["low"],
-        "rail_low_v": rail["low"],
-        "rail_high_v": rail["high"],
+        "hold_us": 1e6 * measure.longest_interval(time[time <= stop], clamp[time <= stop], 0.1),
+        "releases": float(len(gaps)),
+        "release_ns": 1e9 * max(gaps, default=0.0),
+        "clamp_mean_ma": 1e3 * float(np.trapezoid(clamp[span], time[span]) / (time[span][-1] - time[span][0])),
+        "rail_low_v": float(np.min(rail[span])),
+        "rail_high_v": float(np.max(rail[span])),
         "after_ua": 1e6 * abs(measure.tail_mean(time, waves["ICLAMP"], share=0.05)),
     }
 
@@ -74,6 +77,43 @@ def ramp(folder, ramp_end):
         "clamp_peak_ma": 1e3 * float(max(abs(waves["ICLAMP"]))),
         "tia_settle_us": 1e6 * measure.settle_time(time, waves["RXIN"], ramp_end, 0.01, final),
     }
+
+
+def supply_edge(folder):
+    """Clamp current and rail after the power-up and after the recovery from the brown-out.
+
+    The deck prints its timeline in us: the power-up ramp, the recovery edge and the times at which the
+    brown-out starts (down) and the recovery starts (up).
+    """
+    waves = read_wrdata(os.path.join(folder, "supply_edge.txt"), ["RAIL", "ICLAMP"])
+    log = os.path.join(folder, "run.log")
+    ramp, edge, down, up = (1e-6 * printed(log, name) for name in ("ramp_us", "edge_us", "down_us", "up_us"))
+    time, rail, clamp = waves["time"], waves["RAIL"], waves["ICLAMP"]
+    if not 0 < ramp < down < up:
+        raise WaveformError(f"{log}: the timeline is out of order (ramp {ramp:.3g}, down {down:.3g}, up {up:.3g})")
+    if not edge > 0 or time[-1] <= up + edge:
+        raise WaveformError("the record ends before the recovery edge does")
+
+    # POWER-UP, THEN RECOVERY
+    powerup = measure.window(time, 0.0, down)
+    recovery = measure.window(time, up, time[-1])
+    figures = {
+        "clamp_up_ma": 1e3 * float(np.max(np.abs(clamp[powerup]))),
+        "clamp_rec_ma": 1e3 * float(np.max(np.abs(clamp[recovery]))),
+    }
+    figures["clamp_peak_ma"] = max(figures["clamp_up_ma"], figures["clamp_rec_ma"])
+    figures["over_1ma_us"] = 1e6 * measure.time_above(time, clamp, 1e-3)
+
+    # HOLD
+    # A set hold keeps the clamp above 100 mA for microseconds; the edge alone turns it on for a few hundred ns.
+    figures["on_up_us"] = 1e6 * measure.longest_interval(time[powerup], np.abs(clamp[powerup]), 0.1)
+    figures["on_rec_us"] = 1e6 * measure.longest_interval(time[recovery], np.abs(clamp[recovery]), 0.1)
+    figures["on_us"] = max(figures["on_up_us"], figures["on_rec_us"])
+
+    # RAIL AFTER EACH EDGE
+    figures["rail_up_low_v"] = float(np.min(rail[measure.window(time, ramp, down)]))
+    figures["rail_rec_low_v"] = float(np.min(rail[measure.window(time, up + edge, time[-1])]))
+    return figures
 
 
 def step(folder, step_start):
@@ -122,7 +162,7 @@ def main(argv):
             figures = overdrive(folder, float(args[0]), float(args[1]))
         elif bench == "step":
             figures = step(folder, float(args[0]))
-        elif bench in ("hold", "testmode", "quiescent"):
+        elif bench in ("hold", "testmode", "quiescent", "supply_edge"):
             figures = globals()[bench](folder)
         else:
             raise SystemExit(f"unknown bench {bench}")

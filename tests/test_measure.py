@@ -39,6 +39,36 @@ def test_longest_interval_is_zero_below_level():
     assert measure.longest_interval(time, 0.4 * wave, 0.1) == 0.0
 
 
+# TIME ABOVE A LEVEL
+def test_time_above_sums_every_pulse_of_either_sign():
+    time, wave = pulses(0.6e-6, 1.5e-6)
+    wave[time >= 6e-6] *= -1
+    assert measure.time_above(time, wave, 0.1) == pytest.approx(2.1e-6, rel=0.01)
+
+
+def test_time_above_interpolates_its_edges():
+    time = np.array([0.0, 1e-6, 2e-6, 3e-6])
+    wave = np.array([0.0, 2e-3, 2e-3, 0.0])
+    # 1 mA is crossed half way up the first step and half way down the last
+    assert measure.time_above(time, wave, 1e-3) == pytest.approx(2e-6, rel=1e-6)
+
+
+def test_time_above_is_zero_below_level():
+    time, wave = pulses(1e-6, 1e-6)
+    assert measure.time_above(time, 0.4 * wave, 0.1) == 0.0
+
+
+# WINDOWS
+def test_window_holds_its_ends():
+    time = np.arange(11) * 1e-6
+    assert list(measure.window(time, 2e-6, 5e-6)) == [2, 3, 4, 5]
+
+
+def test_window_outside_the_record_fails():
+    with pytest.raises(WaveformError):
+        measure.window(np.linspace(0, 10e-6, 11), 11e-6, 20e-6)
+
+
 # SETTLING
 def test_settle_time_of_a_known_exponential():
     time = np.linspace(0, 20e-6, 20001)
@@ -225,25 +255,21 @@ def test_mismatched_lengths_fail():
         measure.hbm_figures(waves, "ps", UNITS)
 
 
-# RELAXATION
-def test_relaxation_of_a_known_square_wave():
-    time = np.linspace(0, 12e-6, 120001)
-    wave = np.where((time % 100e-9) < 80e-9, 0.15, 0.05)
-    wave[time > 10e-6] = 0.0
-    figures = measure.relaxation(time, wave, 2e-6, 10e-6)
-    assert figures["period"] == pytest.approx(100e-9, rel=0.01)
-    assert figures["mean"] == pytest.approx(0.13, rel=0.01)
-    assert figures["low"] == pytest.approx(0.05)
-    assert figures["high"] == pytest.approx(0.15)
+# RELEASES
+@pytest.mark.parametrize("first, second", [(50e-9, 90e-9), (90e-9, 50e-9)])
+def test_releases_between_holds(first, second):
+    time = np.arange(0, 12e-6, 1e-9)
+    wave = np.full_like(time, 0.16)
+    wave[time < 0.1e-6] = 0.0
+    wave[(time >= 4e-6) & (time < 4e-6 + first)] = 0.02
+    wave[(time >= 8e-6) & (time < 8e-6 + second)] = 0.02
+    wave[time >= 11e-6] = 0.0
+    assert measure.releases(time, wave, 0.1, 12e-6) == pytest.approx([first, second], abs=1.5e-9)
 
 
-def test_relaxation_of_a_steady_wave_fails():
+def test_releases_of_a_wave_that_never_holds_fail():
     time = np.linspace(0, 10e-6, 1001)
     with pytest.raises(WaveformError):
-        measure.relaxation(time, np.full_like(time, 0.12), 2e-6, 10e-6)
+        measure.releases(time, np.full_like(time, 0.05), 0.1, 10e-6)
 
 
-def test_relaxation_after_the_record_fails():
-    time = np.linspace(0, 10e-6, 1001)
-    with pytest.raises(WaveformError):
-        measure.relaxation(time, np.sin(time * 1e8), 20e-6, 30e-6)
