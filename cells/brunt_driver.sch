@@ -100,28 +100,15 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l32 lab=GB}
 C {devices/lab_pin.sym} 1220 -30 2 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1220 0 2 0 {name=l34 lab=VDD}
 T {drives the clamp gate} 1260 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MN3
-l=2u
-w=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 170 2 0 {name=l35 lab=GATE}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l36 lab=GB}
-C {devices/lab_pin.sym} 1220 230 2 0 {name=l37 lab=VSS}
-C {devices/lab_pin.sym} 1220 200 2 0 {name=l38 lab=VSS}
-T {weak on purpose. When TRIG lets go during a strike, a 100 um pull-down emptied the gate in nanoseconds and the strike drove the rail to 3.9 V before the level detector could set HOLD. With RG it lets the gate down over about 100 ns} 1260 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RG
 w=1u
-l=19u
+l=16.6u
 model=rppd
 body=VSS
 spiceprefix=X
-b=0
+b=1
 m=1
 }
 C {devices/lab_pin.sym} 1600 170 2 0 {name=l39 lab=GATE}
 C {devices/lab_pin.sym} 1600 230 2 0 {name=l40 lab=VSS}
-T {gate pull-down, 5 kohm. It works at any rail, so the coupling caps lift the gate by only 0.2 V on a 1 us power-up, and with MN3 it sets the release rate after the first pulse. GATE is low whenever the clamp is off, so it draws no standing current} 1640 190 0 0 0.2 0.2 {}
+T {the gate's only pull-down, 9 kohm in two stripes. Once the first pulse ends it lets the gate down over about 0.4 us, so that most of a strike has passed before the rail reaches the level detector's trip. An NMOS beside it driven by GB pulled harder as the rail rose and let the rail reach the trip with 0.2 A still flowing. 10 kohm passed 0.7 mA on a 1 us power-up with fast transistors, slow passives and 85 C. GATE is low whenever the clamp is off, so it draws no standing current} 1640 190 0 0 0.2 0.2 {}

@@ -18,16 +18,16 @@ m=1
 }
 C {devices/lab_pin.sym} 0 -30 2 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 0 30 2 0 {name=l2 lab=DET}
-T {edge detector, 1 Mohm. With CE a tau near 0.3 us, so that the level detector is powered through a rail edge and the clamp's first release} 40 -10 0 0 0.2 0.2 {}
+T {edge detector, 1 Mohm. With CE a tau near 0.9 us, so that the level detector is powered through a rail edge and the clamp's slow release} 40 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CE
 model=cap_cmim
-w=14u
-l=14u
+w=24u
+l=24u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 0 170 2 0 {name=l3 lab=DET}
 C {devices/lab_pin.sym} 0 230 2 0 {name=l4 lab=VSS}
-T {0.29 pF, tau_e near 0.3 us with RE} 40 190 0 0 0.2 0.2 {}
+T {0.86 pF. RG lets the clamp gate down over about 0.4 us, and with 0.29 pF DET caught up with the rail before the hold bench's rail reached the trip, so HOLD was never set (0.29 us of hold at slow_hot)} 40 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MSET
 l=0.4u
 w=10u

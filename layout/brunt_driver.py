@@ -12,12 +12,11 @@ MN1 = {"w": "2u", "l": "0.45u", "ng": "1"}
 MP2 = {"w": "24u", "l": "0.4u", "ng": "4"}
 MN2 = {"w": "12u", "l": "0.45u", "ng": "2"}
 MP3 = {"w": "250u", "l": "0.4u", "ng": "25"}
-MN3 = {"w": "2u", "l": "2u", "ng": "1"}
-RG = {"w": "1u", "l": "19u", "b": "0"}
+RG = {"w": "1u", "l": "16.6u", "b": "1"}
 
-# Peak currents into the clamp gate through MP3 (16.7 mA) at fast_cold with driver_edge's load, and out of it
-# through MN3 and RG together at 1.8 V, rounded up.
-PEAK = {"MP3": 17e-3, "MN3": 1e-3}
+# Peak current into the clamp gate through MP3 (16.7 mA) at fast_cold with driver_edge's load, rounded up. RG lets
+# it down with at most 0.2 mA.
+PEAK = {"MP3": 17e-3}
 
 # FLOORPLAN
 # NMOS below and PMOS above a channel of Metal3 tracks, joined to it by Metal2 stubs. The NOR and INV2 share
@@ -193,19 +192,14 @@ box(layout, top, "NWell", 1.76, Y_P - 1.1, 12.84, Y_TIE + 1.24)
 # INV3
 # Drains reach GATE on Metal2 over each drain strip and a Metal3 bar across the device.
 X3, X_GB = 19.5, 18.3
-bar, strips, act_n3 = mos("nmosHV", MN3, X3, Y_N)
-to_rail(strips[0::2], act_n3, 0.5, False)
-n3_drains = strips[1::2]
-gate_to(bar, X_GB, "GB")
 bar, strips, act_p3 = mos("pmosHV", MP3, X3, Y_P, flip=True)
 to_rail(strips[0::2], act_p3, Y_TIE + 0.3, True)
 p3_drains = strips[1::2]
 gate_to(bar, X_GB, "GB")
 
-# Each bar spans the free height round its device, over the ties, since Metal3 has nothing else there.
+# The bar spans the free height round the device, over the ties, since Metal3 has nothing else there.
 gate_bars = {}
-for name, drains, act, width, (y1, y2) in (("MN3", n3_drains, act_n3, 1.2, (0.4, 13.6)),
-                                          ("MP3", p3_drains, act_p3, 1.0, (19.9, HEIGHT - 0.4))):
+for name, drains, act, width, (y1, y2) in (("MP3", p3_drains, act_p3, 1.0, (19.9, HEIGHT - 0.4)),):
     box(layout, top, "Metal3", drains[0].center().x - width / 2, y1, GATE_X2, y2)
     for each in drains:
         ones = drain_to(each, None, act, width=width)
@@ -214,19 +208,21 @@ for name, drains, act, width, (y1, y2) in (("MN3", n3_drains, act_n3, 1.2, (0.4,
                        "mid": (drains[0].center().x + drains[-1].center().x) / 2}
 
 # GATE PULL-DOWN
-# RG lies across INV3's NMOS compartment, turned to run east. Its east contact drops onto the Metal3 gate bar
-# above it and its west one runs on Metal1 to the wall, which is VSS.
-X_RG, Y_RG = 22.0, 8.0
+# RG lies in INV3's substrate compartment, turned to run east, with both contacts of its two stripes at the west
+# end. The lower one runs on Metal1 to the wall, which is VSS, and the upper one rises to a Metal3 bar that runs
+# east to the GATE bar.
+X_RG, Y_RG = 19.5, 8.0
 rg = pcell(layout, "rppd", RG)
 place(top, rg, X_RG, Y_RG, rotation=3)
 turn = pya.DTrans(3, False, X_RG, Y_RG)
 rg_pads = sorted((item.shape().dbbox().transformed(item.dtrans()).transformed(turn)
                   for item in rg.begin_shapes_rec(layer(layout, "Metal1")).each() if not item.shape().is_text()),
-                 key=lambda each: each.left)
-west, east = rg_pads[0], rg_pads[-1]
-box(layout, top, "Metal1", WALL + 0.5, west.bottom, west.right, west.top)
-vias("Via1", east.left, east.bottom, east.right, east.top)
-vias("Via2", east.left, east.bottom, east.right, east.top)
+                 key=lambda each: each.bottom)
+to_vss, to_gate = rg_pads[0], rg_pads[-1]
+box(layout, top, "Metal1", WALL + 0.5, to_vss.bottom, to_vss.right, to_vss.top)
+vias("Via1", to_gate.left, to_gate.bottom, to_gate.right, to_gate.top)
+vias("Via2", to_gate.left, to_gate.bottom, to_gate.right, to_gate.top)
+box(layout, top, "Metal3", to_gate.left, to_gate.bottom, GATE_X2, to_gate.top + 1.0)
 
 # INV3 n-well and its tie ring on VDD.
 well = (X3 - 3.0, Y_P - 2.5, act_p3.right + 2.2, Y_TIE + 1.0)
@@ -255,10 +251,9 @@ label(layout, top, "Metal2", "VDD", well[2] - 0.5, Y_TIE + 0.5)
 label(layout, top, "Metal2", "VSS", RING_R + 0.5, 0.5)
 
 # DRAWN VALUES
-# The clamp gate charges through MP3 and discharges through MN3, each over its drain strips, a Metal3 bar
-# and the GATE bar. The peaks last about 3 ns; the rules are the DC ones of the SG13G2 Process
-# Specification, 2.15, for 11 years. Via1 and Via2 stand over each other along every drain strip, so the
-# strip's Metal1 and Metal2 carry its current only locally.
+# The clamp gate charges through MP3, over its drain strips, a Metal3 bar and the GATE bar. The peak lasts about
+# 3 ns; the rules are the DC ones of the SG13G2 Process Specification, 2.15, for 11 years. Via1 and Via2 stand
+# over each other along every drain strip, so the strip's Metal1 and Metal2 carry its current only locally.
 for name, part in gate_bars.items():
     milliamps = PEAK[name] * 1e3
     strip_ma = milliamps / part["strips"]
@@ -271,7 +266,7 @@ for name, part in gate_bars.items():
 width, milliamps = GATE_X2 - GATE_X1, max(PEAK.values()) * 1e3
 print(f"brunt_driver GATE bar: Metal2 and Metal3, {width:.1f} um wide, {milliamps / width / 2:.2f} mA/um in each "
       f"({milliamps / width / 2 / JMAX['Metal3']:.2f} of the rule), {gate_cuts} Via2 cuts between them")
-# Series metal from the middle of each device to the GATE label, against INV3's own on-resistance.
+# Series metal from the middle of MP3 to the GATE label, against its own on-resistance.
 for name, part in gate_bars.items():
     ohms = strip("Metal3", GATE_X1 - part["mid"], part["bar"]) + strip("Metal3", HEIGHT / 4, 2 * width)
     print(f"brunt_driver {name} to GATE: {ohms * 1e3:.0f} mohm of metal, against about "

@@ -12,7 +12,7 @@ RE = {"w": "0.5u", "l": "41.66u", "b": "7"}
 RT = {"w": "0.5u", "l": "41.66u", "b": "7"}
 RH = {"w": "0.5u", "l": "41.6u", "b": "39"}
 RP = {"w": "0.5u", "l": "16.6u", "b": "1"}
-CE, CH, CT = 14.0, 28.0, 10.0
+CE, CH, CT = 24.0, 28.0, 10.0
 MSET = {"w": "10u", "l": "0.4u", "ng": "2"}
 MSETH = {"w": "10u", "l": "0.4u", "ng": "2"}
 MFP = {"w": "4u", "l": "0.4u", "ng": "1"}
@@ -27,12 +27,12 @@ TRACK_Y0, TRACK_PITCH, TRACK_W = 2.4, 1.5, 0.8
 ROW_Y = 11.5
 STUB = 0.3
 DRAIN_STUB = 0.6
-WIDTH, HEIGHT = 158.0, 59.0
+WIDTH, HEIGHT = 170.0, 59.0
 
 # The level detector's own nets run on Metal3 above its devices, across its section only.
 LOCAL = ["S", "L", "P"]
 LOCAL_Y0 = 24.0
-X_LEVEL = 108.0
+X_LEVEL = 120.0
 
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUT_OF = dict(zip(STACK[1:], ["Via1", "Via2", "Via3", "Via4", "TopVia1"]))
@@ -219,7 +219,7 @@ def wire_terminals(gate_bar, drains, active, gate, drain):
 
 
 y = ROW_Y + 1.0
-nmos(MHN, X_COL + 19.0, y, "VSS", "HOLD", "TRIG")
+nmos(MHN, X_COL + 30.0, y, "VSS", "HOLD", "TRIG")
 
 # LEVEL DETECTOR
 # MSET feeds the stack MD1 over MDL from S, MDL mirrors into MNS, RP pulls P up, MFP latches and MSETH sets HOLD.
