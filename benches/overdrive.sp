@@ -20,7 +20,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vss) @r.xdut.rbard[i]
-tran 5n 16u
+* The level detector's latch snaps within a nanosecond at each trip. With the slower gate release the step
+* collapsed there at fast and the run stopped, so tmax bounds it at 2 ns.
+tran 5n 16u 0 2n
 let ICLAMP = @r.xdut.rbard[i]
 let RAIL = v(vdd) - v(vss)
 wrdata overdrive.txt ICLAMP RAIL

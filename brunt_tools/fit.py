@@ -197,7 +197,7 @@ def trip_wave(time, rail, hold, tr_t, tr_k, tr_vt, initial):
 
 
 def gate_wave(time, rail, trig, dr_k, dr_s, tg, kc, initial, toff=np.inf):
-    """The driver pulls the gate to the rail with tg while on; once off, RG and MN3 let it down with toff.
+    """The driver pulls the gate to the rail with tg while on; once off, RG lets it down with toff.
 
     kc is the clamp's drain-gate coupling against the gate's own capacitance.
     """
@@ -239,14 +239,27 @@ def fit_hold(time, rail, det, hold, set_vs=0.3, trip=-np.inf):
             "rms_mv": rms}
 
 
-def fit_trip(time, rail, hold, trig):
-    """TRIG's pull-up time and MHN's slew (k, threshold)."""
+def fit_pullup(time, rail, trig):
+    """TRIG's pull-up time, from a rail ramp that leaves the hold node low, so that TRIG only lags the rail."""
+    time, rail, trig = _record(time, rail, trig)
+    zero = np.zeros_like(time)
+    (log_t,), rms = _fit_wave(trig, lambda p: trip_wave(time, rail, zero, np.exp(p[0]), 0.0, 0.0, trig[0]),
+                              [np.log(1e-7)], [np.log(1e-10)], [np.log(1e-3)], [1.0], "TRIG pull-up", rail)
+    return {"tr_t": float(np.exp(log_t)), "rms_mv": rms}
+
+
+def fit_trip(time, rail, hold, trig, tr_t):
+    """MHN's slew (k, threshold) out of TRIG, at a known pull-up time.
+
+    After a strike TRIG stays low until the hold node has decayed, so the record alone cannot tell the pull-up
+    from MHN's slew: fitted together, the pull-up came out anywhere from 57 ns to 0.75 us against RT and CT's
+    0.15 us. fit_pullup takes it from a supply ramp instead.
+    """
     time, rail, hold, trig = _record(time, rail, hold, trig)
-    (log_t, log_k, vt), rms = _fit_wave(
-        trig, lambda p: trip_wave(time, rail, hold, np.exp(p[0]), np.exp(p[1]), p[2], trig[0]),
-        [np.log(1e-7), np.log(1e9), 0.6], [np.log(1e-10), np.log(1e4), 0.0], [np.log(1e-3), np.log(1e14), 1.5],
-        [1.0, 1.0, 0.1], "trip")
-    return {"tr_t": float(np.exp(log_t)), "tr_k": float(np.exp(log_k)), "tr_vt": float(vt), "rms_mv": rms}
+    (log_k, vt), rms = _fit_wave(
+        trig, lambda p: trip_wave(time, rail, hold, tr_t, np.exp(p[0]), p[1], trig[0]),
+        [np.log(1e9), 0.6], [np.log(1e4), 0.0], [np.log(1e14), 1.5], [1.0, 0.1], "trip")
+    return {"tr_k": float(np.exp(log_k)), "tr_vt": float(vt), "rms_mv": rms}
 
 
 def fit_gate(time, rail, trig, gate, toff=np.inf):

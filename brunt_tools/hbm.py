@@ -64,8 +64,14 @@ def run_errors(folder):
 
 
 def one_record(runs, bench, corner, name):
-    """The one file called name among the runs of a bench at a corner."""
-    found = glob.glob(os.path.join(runs, "spec", bench, f"{corner}*", name))
+    """The one file called name among the runs of a bench at a corner, at the corner's own temperature.
+
+    A row may run the bench at the same corner with another temperature as well (slow_hot at -20 C), in a folder
+    whose name goes on past the kV, and that run is not the one asked for.
+    """
+    own = re.compile(rf"{re.escape(corner)}_kv_[0-9.]+")
+    found = [path for path in glob.glob(os.path.join(runs, "spec", bench, f"{corner}_kv_*", name))
+             if own.fullmatch(os.path.basename(os.path.dirname(path)))]
     if len(found) != 1:
         raise WaveformError(f"expected one {name} of {bench} at {corner} under {runs}, found {len(found)}")
     return found[0]
@@ -106,7 +112,8 @@ def plot(waves, figures, title, path):
     lower.plot(time, abs(waves["ICLAMP"]), label="clamp")
     lower.set_ylabel("A")
     lower.set_xlabel("ns")
-    lower.set_xlim(0, 100)
+    # The gate may peak once the first pulse has let go, hundreds of ns in, so the plot spans the whole record.
+    lower.set_xlim(0, time[-1])
     lower.legend(loc="upper right", fontsize=8)
     lower.grid(alpha=0.3)
     figure.text(0.01, 0.005, f"gate {figures['gate_oxide_v']:.2f} V, pad {figures['pad_peak_v']:.2f} V", fontsize=8)

@@ -12,6 +12,7 @@ DECKS = "benches/model"
 OSDI = "build/model/brunt.osdi"
 KIT_INIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 TURN_ON = 90e-9
+RAMP_FIT = 3e-6
 
 # Model parameters that take the drawn metal and straps of cells/brunt_metal.spice on top of the fitted device.
 METAL = {
@@ -192,13 +193,21 @@ def fit_blocks(env, folder):
     where, _ = run("timer_tran.sp")
     names = ["RAIL", "DET", "HOLD", "TRIG"]
     strike = read_wrdata(os.path.join(where, "strike.txt"), names)
+    ramp = read_wrdata(os.path.join(where, "ramp.txt"), names)
     detector = fit.fit_detector(strike["time"], strike["RAIL"], strike["DET"])
     hold = fit.fit_hold(strike["time"], strike["RAIL"], strike["DET"], strike["HOLD"], trip=params["lv_trip"])
-    trip = fit.fit_trip(strike["time"], strike["RAIL"], strike["HOLD"], strike["TRIG"])
+    # TRIG's pull-up from the ramp's first microseconds, where the hold node stays low
+    early = ramp["time"] <= RAMP_FIT
+    if np.max(ramp["HOLD"][early]) > 0.1:
+        raise ModelError("the supply ramp set the hold node, so it cannot give TRIG's pull-up")
+    pullup = fit.fit_pullup(ramp["time"][early], ramp["RAIL"][early], ramp["TRIG"][early])
+    trip = fit.fit_trip(strike["time"], strike["RAIL"], strike["HOLD"], strike["TRIG"], pullup["tr_t"])
     params["te"] = detector["te"]
     params.update({name: hold[name] for name in ("set_k", "set_vt", "set_vs", "th")})
-    params.update({name: trip[name] for name in ("tr_t", "tr_k", "tr_vt")})
-    quality.update({"det_fit_mv": detector["rms_mv"], "hold_fit_mv": hold["rms_mv"], "trig_fit_mv": trip["rms_mv"]})
+    params["tr_t"] = pullup["tr_t"]
+    params.update({name: trip[name] for name in ("tr_k", "tr_vt")})
+    quality.update({"det_fit_mv": detector["rms_mv"], "hold_fit_mv": hold["rms_mv"], "trig_fit_mv": trip["rms_mv"],
+                    "pullup_fit_mv": pullup["rms_mv"]})
     where, _ = run("gate_release.sp")
     waves = read_wrdata(os.path.join(where, "release.txt"), ["GATE"])
     after = waves["time"] >= 52e-9

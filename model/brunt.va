@@ -69,7 +69,7 @@ module brunt_macro(pad, rxin, vdd, vss, tm);
 
     // TRIGGER
     // Each state is a node with 1 pF, so a conductance of 1 pF/tau gives the time constant tau.
-    parameter real te = 0.3e-6 from (0:inf);            // edge detector, RE with CE
+    parameter real te = 0.9e-6 from (0:inf);            // edge detector, RE with CE
     parameter real lv_trip = 1.6 from (0:inf);          // level detector's trip, MD1 over MDL into MNS and RP
     parameter real lv_s = 0.02 from (0:inf);
     parameter real set_k = 1e9 from [0:inf);            // MSETH slew into HOLD while tripped, V/s per V^2
@@ -82,7 +82,7 @@ module brunt_macro(pad, rxin, vdd, vss, tm);
     parameter real dr_k = 0.5 from (0:1);               // NOR threshold as a share of the rail
     parameter real dr_s = 0.05 from (0:inf);
     parameter real tg = 2e-9 from (0:inf);              // driver into the clamp gate
-    parameter real toff = 100e-9 from (0:inf);          // RG and MN3 letting the gate down
+    parameter real toff = 400e-9 from (0:inf);          // RG letting the gate down
     parameter real kc = 0.5 from [0:inf);               // clamp drain-gate coupling against the gate's own
     parameter real tm_r = 1e6 from (0:inf);             // TM pull-down, RTM
     parameter real tm_t = 4e-6 from (0:inf);            // TM into TMI, RTI with CTI
@@ -174,7 +174,7 @@ module brunt_macro(pad, rxin, vdd, vss, tm);
                         + cnorm * tr_k * pow(ramp(V(hold, vss) - tr_vt, soft), 2) * tanh(V(trig, vss) / 0.2);
 
         // DRIVER
-        // The driver pulls the gate to the rail with tg while on; once off, RG and MN3 let it down with toff.
+        // The driver pulls the gate to the rail with tg while on; once off, RG lets it down with toff.
         // TMI above the NOR threshold holds the gate low, as the test mode does.
         on = step((dr_k * V(vdd, vss) - V(trig, vss)) / dr_s) * step((dr_k * V(vdd, vss) - V(tmi, vss)) / dr_s);
         I(gate, vss) <+ cnorm * ddt(V(gate, vss)) + cnorm * (on / tg + (1.0 - on) / toff) * (V(gate, vss) - on * V(vdd, vss));

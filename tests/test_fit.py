@@ -126,6 +126,47 @@ def test_detector_time_running_backwards_fails():
         fit.fit_detector(time[::-1], rail, det)
 
 
+def pullup_record(tr_t):
+    time = np.linspace(0, 3e-6, 601)
+    rail = np.minimum(time / 1e-6, 1.0) * 1.2
+    return time, rail, fit.trip_wave(time, rail, np.zeros_like(time), tr_t, 0.0, 0.0, 0.0)
+
+
+def test_pullup_known_answer():
+    assert fit.fit_pullup(*pullup_record(0.15e-6))["tr_t"] == pytest.approx(0.15e-6, rel=0.01)
+
+
+def test_pullup_factor_two_is_seen():
+    assert fit.fit_pullup(*pullup_record(0.3e-6))["tr_t"] == pytest.approx(0.3e-6, rel=0.01)
+
+
+def test_pullup_short_record_fails():
+    time, rail, trig = pullup_record(0.15e-6)
+    with pytest.raises(fit.FitError):
+        fit.fit_pullup(time[:5], rail[:5], trig[:5])
+
+
+def test_trip_slew_known_answer():
+    time = np.linspace(0, 20e-6, 2001)
+    rail = np.full_like(time, 1.2)
+    hold = 1.2 * np.exp(-time / 5e-6)
+    trig = fit.trip_wave(time, rail, hold, 0.15e-6, 3e9, 0.5, 0.0)
+    fitted = fit.fit_trip(time, rail, hold, trig, 0.15e-6)
+    assert fitted["tr_vt"] == pytest.approx(0.5, abs=0.02)
+    # k and the threshold trade against each other; the release time they give is what counts
+    replay = fit.trip_wave(time, rail, hold, 0.15e-6, fitted["tr_k"], fitted["tr_vt"], 0.0)
+    assert time[np.argmax(replay > 0.6)] == pytest.approx(time[np.argmax(trig > 0.6)], rel=0.01)
+
+
+def test_trip_slew_sees_a_later_release():
+    time = np.linspace(0, 20e-6, 2001)
+    rail = np.full_like(time, 1.2)
+    hold = 1.2 * np.exp(-time / 5e-6)
+    early = fit.fit_trip(time, rail, hold, fit.trip_wave(time, rail, hold, 0.15e-6, 3e9, 0.5, 0.0), 0.15e-6)
+    late = fit.fit_trip(time, rail, hold, fit.trip_wave(time, rail, hold, 0.15e-6, 3e9, 0.3, 0.0), 0.15e-6)
+    assert late["tr_vt"] < early["tr_vt"] - 0.15
+
+
 def test_hold_known_answer():
     time = np.concatenate([np.linspace(0, 200e-9, 401), np.linspace(200e-9, 20e-6, 1001)[1:]])
     rail = np.where(time < 3e-9, time / 3e-9 * 2.0, 2.0)

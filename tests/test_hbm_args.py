@@ -112,3 +112,27 @@ def test_make_hbm_reads_no_record_of_an_earlier_run(tmp_path, monkeypatch, capsy
     nd_strike(tmp_path / "build/hbm/hbm_nd_slow_hot_2kv.runs/spec/hbm_nd/slow_hot_kv_2.0")
     assert hbm.main(["ND", "slow_hot", "2"]) == 1
     assert "found 0" in capsys.readouterr().err
+
+
+def test_make_hbm_reads_the_corner_at_its_own_temperature(tmp_path, monkeypatch, capsys):
+    fake_signoff(tmp_path, monkeypatch, status=0)
+    # A colder run of the same corner, as a row at another temperature adds, with a higher gate.
+    folder = tmp_path / "build/hbm/hbm_nd_slow_hot_2kv.runs/spec/hbm_nd/slow_hot_kv_2.0_temp_-20.0"
+    original = hbm.simulate
+
+    def simulate(bench, corner, out=None, options=(), log=None):
+        status = original(bench, corner, out, options, log)
+        nd_strike(folder)
+        with open(folder / "hbm.txt") as handle:
+            lines = handle.read().splitlines()
+        names = lines[0].split()
+        rows = [[float(value) for value in line.split()] for line in lines[1:]]
+        for row in rows:
+            row[names.index("RXIN")] *= 1.2
+        with open(folder / "hbm.txt", "w") as handle:
+            handle.write("\n".join([lines[0], *(" ".join(f"{value:.8e}" for value in row) for row in rows)]) + "\n")
+        return status
+
+    monkeypatch.setattr(hbm, "simulate", simulate)
+    assert hbm.main(["ND", "slow_hot", "2"]) == 0
+    assert "gate_oxide_v = 2.5\n" in capsys.readouterr().out

@@ -3,7 +3,7 @@ Driver letting the clamp gate down, for the model
 .include $SIGNOFF_NETLIST
 
 * The driver on a 1.8 V rail into the clamp's gate: TRIG low for 50 ns, then high in 2 ns, so that the gate
-* falls through RG and MN3 with the clamp's gate and coupling caps on it.
+* falls through RG with the clamp's gate and coupling caps on it.
 vrail VDD 0 1.8
 vtrig TRIG 0 pwl(0 0 50n 0 52n 1.8)
 xdrv TRIG 0 GATE VDD 0 brunt_driver
