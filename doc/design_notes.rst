@@ -326,7 +326,7 @@ passed 11 uA at 1.32 V at fast and only 22 uA at 2.0 V at slow; with two, 121 nA
 2.0 V at slow (DC sweeps of the stack alone, schematic). Each device adds its subthreshold slope and its spread
 between fast and hot and slow and cold, so no stack both stays off at 1.32 V and charges HOLD at 2 V.
 
-**The level detector.** MSET now powers a detector from VDD while DET lags the rail, so that it draws nothing once
+**The level detector.** MSET powers a detector from VDD while DET lags the rail, so that it draws nothing once
 DET has caught up. The detector is a stack of two 2 by 2 um hv NMOS diodes (MD1 over MDL) whose lower diode
 mirrors four times its current into MNS, against a 100 kohm rhigh pull-up (RP). Where the mirror pulls P one PMOS
 threshold below the rail, MFP lifts the mirror's input to S and latches the detector, and MSETH charges HOLD to
@@ -351,11 +351,11 @@ stack, and RP's falling resistance with temperature offsets part of the stack's 
 
 A DC sweep of the detector alone on the schematic gives the same order, and 1.38 V with fast transistors, slow
 passives and 85 C, the lowest of the crossing corners. Twelve fixed-seed mismatch samples of that sweep at fast
-spread the trip with a sigma of 13 mV, so the lowest crossing keeps 4.6 sigma above 1.32 V. The supply-edge bench
-at the ten crossing corners, each at 1.32 V with a 0.1 us power-up and a 50 ns recovery, set no hold: the clamp
-carried 308 to 428 mA for at most 0.36 us a edge. At the supply requirement's 1 us it passed at most 0.064 mA, with
-fast transistors, slow passives and 85 C (``signoff sim crossings/brunt.toml supply_edge --corner`` the ten
-crossings ``--at vdd=1.32``, extracted).
+spread the trip with a sigma of 13 mV, so the lowest crossing keeps 4.6 sigma above 1.32 V. With the slow gate
+release described below, the supply-edge bench at the ten crossing corners, each at 1.32 V with a 0.1 us power-up
+and a 50 ns recovery, set no hold: the clamp carried 313 to 433 mA for at most 0.46 us a edge. At the supply
+requirement's 1 us it passed at most 0.41 mA, with fast transistors, slow passives and 85 C (``signoff sim
+crossings/brunt.toml supply_edge --corner`` the ten crossings ``--at vdd=1.32 -j 4``, extracted).
 
 **The detector settled half way without a latch.** Before MFP, the detector and the clamp regulated each other:
 the rail rose to the trip, HOLD crept just past MHN's threshold, the clamp pulled the rail back down and the
@@ -365,10 +365,11 @@ MSET powers it, so HOLD follows the rail.
 **A hard release during a strike overshot.** When TRIG let go with 0.5 A of a 2 kV strike still flowing, MN3
 (100 um) emptied the clamp gate in nanoseconds and the strike drove the rail to 3.9 V at slow_hot before the
 detector could act, 4.83 V on the receiver gate. A 4 um MN3 still left 3.95 V, because the detector's P node then
-took 30 ns to fall. MN3 is now 2 by 2 um and a 5 kohm rppd (RG) lets the gate down over about 180 ns (the model's
-fitted toff at typical), so the rail rises at about 10 mV/ns once the first pulse ends and the detector catches it
-near its trip. RG also holds the gate where the driver has no headroom, so a 1 us power-up lifts the gate by
-0.2 V instead of 0.6 V.
+took 30 ns to fall. MN3 became 2 by 2 um, with a 5 kohm rppd (RG) beside it that lets the gate down over about
+180 ns (the model's fitted toff at typical), so the rail rose at about 10 mV/ns once the first pulse ended and the
+detector caught it near its trip. RG also holds the gate where the driver has no headroom, so a 1 us power-up
+lifted the gate by 0.2 V instead of 0.6 V. That release was still too fast at one crossing, and RG now works
+alone (below).
 
 **A longer first pulse failed the supply edge.** Doubling CT so that the first pulse outlasted more of a strike
 turned a 1 us ramp at fast_cold into a 315 mA pulse, because TRIG's lag grew with it. CT stays at 10 by 10 um.
@@ -379,63 +380,86 @@ turned a 1 us ramp at fast_cold into a 315 mA pulse, because TRIG's lag grew wit
 **The level detector's stubs missed their vias.** A stub drawn upwards from a drop started above its Via1 and left
 S and L open (LVS, ``signoff run signoff/brunt_timer.toml``). The drop now starts an upward stub below the via.
 
-**Figures before and after.** All from drawn cells extracted.
+**Figures before and after.** All from drawn cells extracted. The first column is the edge detector that set
+HOLD alone, the second the level detector with a 5 kohm RG and a 2 by 2 um MN3, the third the level detector with
+a 9 kohm RG alone and a 0.86 pF CE (the crossing miss below).
 
 .. list-table::
    :header-rows: 1
 
    * - Case
-     - Before
-     - After
-     - Run
+     - Edge detector
+     - Level detector
+     - Slow release
+     - Run of the last column
    * - 0.1 us power-up and 50 ns recovery, worst clamp current and time at 100 mA or more
      - 458 mA for 8.0 us (fast_cold)
      - 447 mA for 0.40 us, no hold (fast_cold)
+     - 452 mA for 0.52 us, no hold (fast_cold)
      - ``make supply``
    * - the same, lowest rail after the recovery
      - 0.97 V (slow_hot)
      - back at the supply once the first pulse ends (0.98 V during it, slow_hot)
+     - back at the supply once the first pulse ends (1.00 V during it, fast_cold)
      - ``make supply``
    * - shortest ramp and edge with 1 mA or less at every corner
      - 5 us ramp and 2 us edge (fast_cold)
      - 1 us ramp and 1 us edge; at fast_cold 0.8 us is met and 0.7 us is not
-     - ``make supply``; ``signoff sim signoff/brunt.toml supply_edge --corner fast_cold --at ramp=0.6u,0.7u,0.8u --at edge=0.6u``
+     - 1 us ramp and 1 us edge; at fast_cold 0.8 us is met and 0.7 us is not, at fast 0.6 us passes 0.84 mA and
+       0.5 us 2.26 mA
+     - ``make supply``; ``signoff sim signoff/brunt.toml supply_edge --corner fast_cold,fast --at
+       ramp=0.6u,0.7u,0.8u --at edge=0.6u -j 4``
    * - hbm PS gate, 2 kV
      - 2.62 V (slow_hot)
      - 2.86 V (slow_hot)
-     - ``signoff run signoff/brunt.toml``
+     - 2.66 V (slow_hot)
+     - ``signoff sim signoff/brunt.toml hbm_ps hbm_ns hbm_pd hbm_nd --at kv=2,4 -j 4``
+   * - hbm PS gate, 2 kV, slow transistors with fast passives at -20 C
+     - not run
+     - 3.02 V
+     - 2.75 V
+     - ``signoff sim signoff/brunt.toml hbm_ps hbm_nd --corner slow_hot --at temp=-20 --at kv=2 -j 4``
    * - hbm ND pad, 2 kV
      - 4.26 V (slow_hot)
      - 4.27 V (slow_hot)
-     - ``signoff run signoff/brunt.toml``
+     - 4.26 V (slow_hot)
+     - as the PS gate
    * - hbm PS gate, 4 kV (stretch)
      - 3.10 V (slow_hot)
      - 3.12 V (slow_hot)
-     - ``signoff run signoff/brunt.toml``
+     - 3.11 V (slow_hot)
+     - as the PS gate
    * - hold_time, 2.5 V through 10 ohm
      - 3.28 us (slow_hot)
      - 3.86 us (slow_hot)
-     - ``signoff run signoff/brunt.toml``
+     - 3.77 us (slow_hot)
+     - ``signoff sim signoff/brunt.toml hold ramp step -j 4``
    * - ramp_clamp, 10 us ramp to 1.32 V
      - 0.046 mA (slow)
      - 0.0055 mA (slow)
-     - ``signoff run signoff/brunt.toml``
+     - 0.0055 mA (slow)
+     - as the hold
    * - step_gate, 100 mV in 1 ns
      - 0.070 V (slow)
      - 0.087 V (slow)
-     - ``signoff run signoff/brunt.toml``
+     - 0.089 V (slow)
+     - as the hold
+
+The first two columns come from ``signoff run signoff/brunt.toml`` and ``make supply`` of their designs.
 
 **The requirement and the trade.** The datasheet asks for a power-up and a recovery from a brown-out of at least
 1 us from 0 V to the supply, with at most 0.5 ohm of supply impedance. A faster edge lets TRIG lag the rail and
-turns the clamp on for its first pulse: up to 447 mA for at most 0.43 us a edge, after which the rail returns to
-the supply and no hold follows, whatever the edge and at every corner. The cost is in the strike: the first pulse
-now ends while a 2 kV strike still carries a few hundred mA, and the rail rises to the trip before the hold takes
-over, so the PS gate at slow_hot rises from 2.62 to 2.86 V against the 3.0 V limit, and to 3.02 V at one crossing
-(see the crossing corners). The timer grew from 107 by
-59 um to 158 by 59 um. Under a sustained overvoltage the clamp now holds for the full hold each time it trips
-(``make overdrive``, drawn cells extracted, 12 us at 2.5 V through 10 ohm, then the supply). The bench's
+turns the clamp on for its first pulse: up to 452 mA for at most 0.52 us a edge with the slow release, after which
+the rail returns to the supply and no hold follows, whatever the edge and at every corner. The cost is in the
+strike: the first pulse ends while a 2 kV strike still carries a few hundred mA, and the rail rises to the trip
+before the hold takes over. With the 5 kohm RG and MN3 the PS gate at slow_hot rose from 2.62 to 2.86 V against
+the 3.0 V limit, and to 3.02 V at one crossing, which the slow release below mends. The timer grew from 107 by
+59 um to 158 by 59 um, and to 170 by 59 um with the larger CE. Under a sustained overvoltage the clamp now holds
+for the full hold each time it trips (``make overdrive``, drawn cells extracted, 12 us at 2.5 V through 10 ohm, then the supply). The bench's
 measurement looked for the old relaxation's periods of about 100 ns and found fewer than two, so it now prints the
-longest hold, the releases between holds and the longest of them:
+longest hold, the releases between holds and the longest of them. The figures are of the slow release (``make
+overdrive``, whose record now bounds the step at 2 ns: at fast the step collapsed where the detector's latch
+snapped, and the run stopped at 4.95 us):
 
 .. list-table::
    :header-rows: 1
@@ -448,29 +472,137 @@ longest hold, the releases between holds and the longest of them:
      - Rail
      - Clamp current back at the supply
    * - typical
-     - 5.78 us
+     - 5.76 us
      - 2
-     - 66 ns
+     - 126 ns
      - 154 mA
-     - 0.91 to 1.82 V
-     - 0.4 nA
+     - 0.91 to 1.74 V
+     - 87 nA
    * - slow_hot
-     - 3.91 us
+     - 4.29 us
      - 3
-     - 91 ns
+     - 162 ns
      - 147 mA
-     - 0.98 to 2.01 V
-     - 4.1 nA
+     - 0.97 to 1.91 V
+     - 63 nA
    * - fast
-     - 4.83 us
+     - 4.86 us
      - 3
-     - 43 ns
+     - 66 ns
      - 161 mA
-     - 0.84 to 1.66 V
-     - 406 nA
+     - 0.83 to 1.59 V
+     - 11.7 uA
 
-At fast the last hold, which began 2.5 us before the drive returned to the supply, is still letting the gate down at
-the end of the record.
+With the 5 kohm RG and MN3 the releases were 66, 91 and 43 ns long and the clamp current back at the supply 0.4 nA,
+4.1 nA and 406 nA. RG alone lets the gate down more slowly, so each release lasts longer and the rail rises less
+far, and at the end of the record the gate of the last hold is still coming down at every corner.
+
+**The 2 kV PS gate missed its row at a crossing.** With slow transistors, fast passives and -20 C (slow_hot at
+-20 C) the 2 kV PS gate reached 3.02 V and the ND gate 2.98 V, while every locked corner met the 3.0 V row
+(``signoff sim signoff/brunt.toml hbm_ps hbm_nd --corner slow_hot --at temp=-20 --at kv=2 -j 4``, drawn cells
+extracted). The same deck, run outside signoff with a 1 us record and TRIG, GB, HOLD and the detector's nodes saved,
+shows the sequence:
+
+- The clamp's first pulse ends at 157 ns, when TRIG passes the NOR's threshold, with 0.47 A of the strike still
+  flowing.
+- RG and MN3 let the gate down from 1.16 V, and the rail climbs at about 8 mV/ns from 1.18 V.
+- The detector's trip is the highest of all corners here (1.91 V on the schematic timer), so P falls and HOLD is
+  set only near 265 ns.
+- The rail peaks at 2.06 V at 269 ns with 0.22 A still flowing, and the receiver gate rides 0.96 V above it through
+  a cold secondary diode.
+
+Two causes add: the latest trip of any corner, and a release fast enough to leave a sixth of the strike's peak
+current when the rail gets there. MN3 made the release faster the higher the rail climbed, because its gate GB
+follows the rail.
+
+We tried these levers. Each ran in the macro with the timer and driver netlisted from their schematics and every
+other cell extracted, on the signoff decks run outside signoff with 1 us records (the schematic timer and driver
+gave 3.02 V as landed, as the extracted ones do). The supply column is the 1 us power-up and recovery at 1.32 V
+with fast transistors, slow passives and 85 C, where a slower release costs most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - PS gate, 2 kV, at the crossing
+     - Clamp current at the 1 us supply edge
+     - Outcome
+   * - as landed: 5 kohm RG and MN3, CE 0.29 pF
+     - 3.02 V
+     - 0.064 mA
+     - the miss
+   * - RP of rppd (100 kohm) instead of rhigh, for a trip with less spread
+     - trip 1.39 to 1.93 V over the sixteen corners, against 1.37 to 1.91 V
+     - not run
+     - no gain: rppd's narrower corners are undone by the loss of rhigh's temperature coefficient
+   * - stack devices of 1 by 2, 4 by 2 or 2 by 4 um, MNS scaled with them
+     - trip spread 0.54 to 0.60 V, lowest trip 1.25 to 1.51 V
+     - not run
+     - no gain: the spread is that of two hv NMOS thresholds
+   * - CT of 14 by 14 um, a longer first pulse
+     - 2.92 V
+     - 315 mA first pulse at fast_cold
+     - fails the supply row
+   * - MN3 removed, RG 5 kohm
+     - 2.98 V (400 ns record)
+     - 0.066 mA
+     - too little
+   * - RG 10 kohm with MN3, CE 0.6 pF
+     - 2.90 V
+     - 0.22 mA
+     - MN3 still speeds the release
+   * - RG alone, 7.5, 8, 8.5, 9 and 10 kohm, CE 0.6 pF
+     - 2.87, 2.84, 2.82, 2.79 and 2.73 V
+     - 0.16, 0.22, 0.29, 0.39 and 0.72 mA
+     - the trade, 9 kohm kept
+   * - RG 20 kohm with MN3
+     - 2.59 V (400 ns record)
+     - 4.4 mA
+     - fails the supply row
+   * - RG 9 kohm alone, CE 0.29 pF
+     - not kept
+     - not run
+     - the hold row fell to 0.29 us at slow_hot
+   * - kept: RG 9 kohm alone, CE 0.86 pF, drawn and extracted
+     - 2.75 V (ND 2.69 V)
+     - 0.41 mA
+     - met, every row kept
+
+The trip figures come from rail steps of the schematic timer alone, 20 mV apart, at the five locked corners,
+fast_cold_fastpass and the ten crossings. Of the 0.54 V spread, 0.32 V lies between ss and ff at the same passives
+and temperature, 0.12 to 0.14 V between rhigh's corners and 0.10 to 0.14 V between -20 and 85 C. A hold that is set
+earlier in a strike was not tried, because during the first pulse the clamped rail of a strike (1.2 to 1.6 V at
+this crossing) overlaps the supply's own range, as the section above found.
+
+**The fix.** RG now lets the gate down alone, 9 kohm of rppd in two stripes of 1 by 16.6 um, and MN3 is gone. The
+model fits a release time of 0.38 us at slow_hot and 0.45 us at typical (``signoff sim signoff/brunt.toml model
+--corner slow_hot,typical -j 2``), against about 0.18 us before. The first pulse still ends near 165 ns with 0.46 A
+flowing, but the rail now climbs slowly and reaches the trip near 478 ns, when 0.055 A are left. The secondary then
+drops 0.78 V instead of 0.96 V, and the PS gate is 2.75 V, the ND gate 2.69 V (the ``signoff sim`` run above, drawn
+cells extracted). At slow, fast_cold and two of the crossings with slow passives the strike is spent before the
+rail reaches the trip, and the hold is not set at all.
+
+- **The detector let go before the rail reached the trip.** With the slower release and the 0.29 pF CE, DET caught
+  up with the rail before the rail reached the trip, MSET stopped powering the detector and HOLD was never set. The
+  hold row fell to 0.29 us at slow_hot and 0.35 us at the crossing (hold bench, schematic timer and driver, outside
+  signoff). CE is now 24 by 24 um (0.86 pF), so that the edge detector's time constant is near 0.9 us. When HOLD is
+  set, the rail then leads DET by 0.98 to 1.27 V at slow_hot, fast, fast_cold_fastpass and the two crossings with
+  fast passives, against 0.83 to 1.09 V with 0.6 pF. The timer cell grew to 170 by 59 um, with MHN and the level
+  detector moved east to make room.
+- **A 400 ns record hid the late peak.** RG of 10 kohm alone with the old CE read 2.62 V at the crossing in the HBM
+  deck's 400 ns record and 2.81 V over 1 us, where the rail climbed on without a hold. With the slow release the
+  gate peaks as late as 0.48 us and the rail climbs on until about 0.73 us where no hold is set, so every HBM deck now
+  records 1 us. One ``hbm_ps`` run at the crossing takes 14.4 s of CPU against 10.9 s with the 400 ns record.
+- **make hbm read the colder run.** The rows of the crossing run ``hbm_ps`` and ``hbm_nd`` at slow_hot a second
+  time at -20 C, and make hbm found two records at slow_hot and stopped. It now reads the run whose folder names the
+  corner and the kV alone.
+- **The cost.** The slower release lifts the clamp gate more on a fast power-up. At the 1 us requirement the clamp
+  passes at most 0.084 mA at the six corners of ``signoff/brunt.toml`` and 0.41 mA with fast transistors, slow
+  passives and 85 C, against 0.064 mA before. At that crossing a 0.9 us ramp passes 5.5 mA and a 0.8 us ramp fires
+  the first pulse (``signoff sim crossings/brunt.toml supply_edge --corner x_fast_hot_low_slowpass --at vdd=1.32
+  --at ramp=0.8u,0.9u --at edge=0.8u``), so the requirement keeps 10% of margin in edge time there, where it had
+  about 20%. We keep the 1 us requirement. A faster edge's first pulse lasts up to 0.52 us instead of 0.43 us,
+  and the driver lost one device.
 
 Crossing corners
 ----------------
@@ -505,10 +637,50 @@ cells extracted.
   passed at most 0.064 mA at the 1 us requirement. The 2 kV PS gate was at most 2.81 V at nine crossings, but
   **3.02 V with slow transistors, fast passives and -20 C**, over the 3.0 V limit (ND 2.98 V, pads 4.11 and
   4.07 V). That corner has the highest trip, near 1.93 V on the schematic, so the rail climbs to 2.06 V after the
-  first pulse lets go before the hold is set, and the receiver gate rides about 0.96 V above it. This miss is
-  listed here and is not mended. Lowering the trip there means lowering it with fast transistors and slow passives
-  at 85 C too, where it stands 4.6 sigma above 1.32 V; a reference with less spread between those two corners, or a
-  first pulse that outlasts the strike without lengthening TRIG's lag on a supply ramp, would mend both.
+  first pulse lets go before the hold is set, and the receiver gate rides about 0.96 V above it. The slow release
+  in the section above mends it, and the PS and ND gates at 2 kV there are rows of ``signoff/brunt.toml``
+  (hbm_ps_gate_slow_cold_fastpass and hbm_nd_gate_slow_cold_fastpass, slow_hot at -20 C).
+- With the slow release the shortest benches ran again at the ten crossings (the jobs of ``make crossings`` with
+  ``-j 4``, drawn cells extracted; the brunt_primary and brunt_tmin jobs were not run, since those cells did not
+  change). Every row was met except the two that are out of reach. The worst were:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Row
+       - Worst at the crossings
+       - Crossing
+     * - 2 kV PS and ND gate
+       - 2.75 and 2.69 V
+       - slow transistors with fast passives, cold
+     * - 2 kV PS and ND pad
+       - 4.25 and 4.28 V
+       - slow and hot with slow passives
+     * - TM strikes, TMI gate and junction
+       - 2.14 V (ND) and 4.58 V (PS)
+       - slow transistors with fast passives, cold; slow and hot with slow passives
+     * - supply edge at 1 us, clamp current
+       - 0.41 mA
+       - fast and hot with slow passives
+     * - supply edge at 0.1 us and 50 ns, time at 100 mA or more
+       - 0.46 us, no hold
+       - fast and hot with slow passives
+     * - hold
+       - 3.84 us
+       - slow transistors with fast passives, cold
+     * - ramp and step
+       - 0.0057 mA and 0.088 V
+       - fast and hot with slow passives; slow and hot with slow passives
+     * - timer's trig_hold and driver's gate_rise
+       - 8.31 us and 11.1 ns
+       - slow transistors with fast passives, cold; slow and hot with slow passives
+     * - pad leakage in test mode
+       - 13.8 nA
+       - sf
+
+  The quiescent current, judged at typical alone, reached 150 nA with fast transistors, hot, at 1.08 V. Because the
+  rows of the crossing name slow_hot at -20 C, the HBM job of ``make crossings`` now also runs ``hbm_ps`` and
+  ``hbm_nd`` at -20 C at every crossing, where the gate was at most 2.75 V.
 
 Test-mode pin
 -------------

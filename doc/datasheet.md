@@ -33,19 +33,21 @@ The macro works from -20 to 85 C and has no trim.
 **Normal operation.** With the part powered and TM low, the driver holds the clamp gate at VSS and the macro draws
 0.66 nA from the rail. The hold node is set only while the rail stands above the level detector's trip, about
 1.5 to 1.8 V across the corners, so no supply ramp or edge within 1.08 to 1.32 V sets it. The clamp passes at most
-0.0055 mA during a 10 us power-up. A 100 mV supply step of 1 ns lifts the clamp gate by at most 0.087 V. The
+0.0055 mA during a 10 us power-up. A 100 mV supply step of 1 ns lifts the clamp gate by at most 0.089 V. The
 primaries stay reverse biased with the pad at 0.6 V and load it with about 2.3 pF (see the limitations). The
 supply requirement below states how fast the supply may rise.
 
 **During a strike.** A strike on the pad is steered by a primary into a rail. In PS and ND mode it goes through the
 rail clamp to the grounded pin. In NS and PD mode it goes straight into the grounded rail through DN or DP. The
 clamp's gate coupling and TRIG's lag (RT, CT, about 0.15 us) turn the clamp on at once: it carries half the strike
-current about 1.9 ns after the zap edge starts. The edge detector (RE, CE, 0.3 us) meanwhile powers the level
+current about 1.9 ns after the zap edge starts. The edge detector (RE, CE, about 0.9 us) meanwhile powers the level
 detector. Where the clamped rail stands above the trip, as at 4 kV, the detector sets the hold node at once. Where
-it does not, the first pulse ends after 0.1 to 0.4 us, RG lets the clamp gate down over about 0.2 us, the strike's
-tail lifts the rail to the trip, and the detector sets the hold node then. The hold node (RH, CH) keeps the clamp on
-for microseconds, far longer than the 150 ns decay of an HBM strike. At 2 kV the rail peaks at 1.95 V and the
-receiver gate stays below 2.86 V (slow_hot).
+it does not, the first pulse ends after 0.1 to 0.4 us and RG lets the clamp gate down over about 0.4 us, so that
+most of the strike has passed before the rail climbs back. Where the strike's tail still lifts the rail to the
+trip, the detector sets the hold node then, and otherwise the strike is spent first. The hold node (RH, CH) keeps
+the clamp on for microseconds, far longer than the 150 ns decay of an HBM strike. At 2 kV the rail peaks at 1.86 V
+and the receiver gate stays below 2.66 V (slow_hot), and below 2.75 V with slow transistors, fast passives and
+-20 C, where the trip is highest.
 
 **Test mode.** With TM high the NOR stage holds the clamp gate low, so that a tester can screen the pin and rail
 leakage for ESD damage. At 1.32 V and 85 C the macro draws at most 0.13 uA from the rail and the pad leaks at most
@@ -68,14 +70,14 @@ the design notes).
 ## Supply requirement
 
 The supply must rise from 0 V to its level in 1 us or more, both at power-up and when it recovers from a dip,
-through at most 0.5 ohm. Within that requirement the clamp passes at most 1 mA at every corner, and the hold is
-never set.
+through at most 0.5 ohm. Within that requirement the clamp passes at most 1 mA at every corner and at every
+crossing that the ranges allow, and the hold is never set.
 
 | Edge from 0 V to the supply, 0.5 ohm and the bond | Clamp current | Time at 100 mA or more | Hold |
 |---|---|---|---|
-| 1 us or slower, power-up or recovery | at most 0.060 mA (slow, 1.32 V) | none | not set |
-| 0.5 us | at most 0.13 mA, except at fast_cold: 447 mA | at fast_cold 0.28 us | not set |
-| 0.1 us power-up, 50 ns recovery | 139 to 447 mA (slow to fast_cold) | 0.13 to 0.43 us a edge | not set |
+| 1 us or slower, power-up or recovery | at most 0.084 mA (fast, 1.32 V); 0.41 mA with fast transistors, slow passives and 85 C | none | not set |
+| 0.5 us | 0.18 to 2.26 mA (slow_hot to fast), except at slow and fast_cold: 320 and 452 mA | at slow and fast_cold 0.26 and 0.41 us | not set |
+| 0.1 us power-up, 50 ns recovery | 312 to 452 mA (slow_hot to fast_cold) | 0.22 to 0.52 us a edge | not set |
 
 A faster edge lets the trigger's TRIG node lag the rail, and the driver turns the clamp on for a first pulse of a
 few hundred nanoseconds. The rail sags to about 1.0 V during that pulse and returns to the supply when it ends.
@@ -84,10 +86,16 @@ trip of about 1.5 to 1.8 V once the first pulse ends, which no supply within 1.0
 comes back faster than 1 us therefore costs a short pulse of current at every such edge, and no more. A stiffer
 supply than 0.5 ohm passes more current during the pulse.
 
-The figures come from `make supply` (drawn cells extracted, each corner at its own supply) and from the row
-supply_edge_clamp (at 1.32 V). At fast_cold, the corner with the slowest TRIG, a 0.8 us edge still keeps the clamp
-under 0.1 mA and a 0.7 us edge fires the first pulse (`signoff sim signoff/brunt.toml supply_edge --corner
-fast_cold --at ramp=0.6u,0.7u,0.8u --at edge=0.6u`), so the stated 1 us leaves about 25% of margin.
+The figures come from `make supply` (drawn cells extracted, 1.32 V) and from the row supply_edge_clamp (at
+1.32 V), and the crossing's from `signoff sim crossings/brunt.toml supply_edge --at vdd=1.32` at the ten
+crossings. At fast_cold, the corner with the slowest TRIG, a 0.8 us ramp keeps the clamp at 0.13 mA and a 0.7 us
+ramp fires the first pulse, and at fast a 0.6 us edge passes 0.84 mA (`signoff sim signoff/brunt.toml supply_edge
+--corner fast_cold,fast --at ramp=0.6u,0.7u,0.8u --at edge=0.6u`). With fast transistors, slow passives and 85 C a
+0.9 us ramp passes 5.5 mA and a 0.8 us ramp fires the first pulse (`signoff sim crossings/brunt.toml supply_edge
+--corner x_fast_hot_low_slowpass --at vdd=1.32 --at ramp=0.8u,0.9u --at edge=0.8u`). The stated 1 us therefore
+leaves about 20% of margin at the locked corners and 10% at that crossing. The clamp gate's slow release, which
+keeps the receiver gate within its row at every crossing, costs that margin: with the faster release the crossing
+passed 0.064 mA at 1 us.
 
 ## Results
 
@@ -100,26 +108,26 @@ at -20 C (fast_cold_fastpass), where the hold once missed its row.
 
 | Row | Limit | Worst figure | Corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| hbm gate, 2 kV, four modes | 3.0 V | 2.86 V (PS) | slow_hot | extracted | met | signoff run |
-| hbm pad peak, 2 kV, four modes | 4.5 V | 4.27 V (ND) | slow_hot | extracted | met | signoff run |
-| main_typical, 2 kV PS gate | 3.0 V | 2.68 V | typical | extracted | met | signoff run |
-| main_corners, 2 kV PS gate | 3.0 V | 2.86 V | slow_hot | extracted | met | signoff run |
+| hbm gate, 2 kV, four modes | 3.0 V | 2.66 V (PS) | slow_hot | extracted | met | signoff run |
+| hbm pad peak, 2 kV, four modes | 4.5 V | 4.26 V (ND) | slow_hot | extracted | met | signoff run |
+| main_typical, 2 kV PS gate | 3.0 V | 2.51 V | typical | extracted | met | signoff run |
+| main_corners, 2 kV PS gate | 3.0 V | 2.66 V | slow_hot | extracted | met | signoff run |
 | added_cap, 0.6 V and 1 GHz | 300 fF | 2295 fF | typical | extracted | missed, out of reach after three attempts | signoff run |
 | ramp_clamp, 10 us ramp to 1.32 V | 1 mA | 0.0055 mA | slow | extracted | met | signoff run |
 | ramp_clamp_mismatch, 20 samples | 1 mA | 0.0055 mA | fast_cold | extracted | met | signoff run |
-| step_gate, 100 mV step of 1 ns | 0.3 V | 0.087 V | slow | extracted | met | signoff run |
-| hold_time, 2.5 V through 10 ohm | 1 us | 3.86 us | slow_hot | extracted | met | signoff run |
+| step_gate, 100 mV step of 1 ns | 0.3 V | 0.089 V | slow | extracted | met | signoff run |
+| hold_time, 2.5 V through 10 ohm | 1 us | 3.77 us | slow_hot | extracted | met | signoff run |
 | noise_ratio, 1 GHz | 1.8 | 4.36 | typical | extracted | missed, out of reach after three attempts | signoff run |
 | testmode_rail, 1.32 V, 85 C | 3 uA | 0.13 uA | fast | extracted | met | signoff run |
 | testmode_pad, 1.32 V, 85 C | 20 nA | 7.4 nA | fast | extracted | met | signoff run |
 | quiescent | 200 nA | 0.66 nA | typical | extracted | met | signoff run |
 | tia_stability | 45 deg | 97.9 deg | typical | extracted | met | signoff run |
 | tia_startup | 1 us | 0 us | all | extracted | met | signoff run |
-| model_agreement, 2 kV PS pad | 10% | 2.01% | fast_cold | model against extracted | met | signoff run |
-| 4 kV gate (stretch) | 3.3 V | 3.12 V (PS) | slow_hot | extracted | met, gates nothing | signoff run |
+| model_agreement, 2 kV PS pad | 10% | 1.87% | fast_cold | model against extracted | met | signoff run |
+| 4 kV gate (stretch) | 3.3 V | 3.11 V (PS) | slow_hot | extracted | met, gates nothing | signoff run |
 | added capacitance (stretch) | 200 fF | 2295 fF | typical | extracted | missed, gates nothing | signoff run |
 
-The pad rows leave 0.23 V of margin and the gate rows 0.14 V. At 4 kV the pad reaches 6.4 V, so a primary junction
+The pad rows leave 0.24 V of margin and the gate rows 0.34 V. At 4 kV the pad reaches 6.4 V, so a primary junction
 and its hv oxide then see more than the 5 V that we allow, although the gate stays within the 3.3 V stretch limit.
 
 **Two readings of the primaries.** Each primary unit is drawn as one hv PCell of two fingers round a shared drain.
@@ -132,17 +140,21 @@ own_netlist="" signoff/brunt.toml ... --corner slow_hot --at kv=2`). The pad cap
 readings, because the junction areas are.
 
 The project adds its own rows for strikes on TM, with the pad floating, at every corner, a mismatch run of the
-hold and two rows of the supply requirement:
+hold, two rows of the supply requirement, and two rows for the 2 kV gate with slow transistors, fast passives and
+-20 C, a crossing that the specification's ranges allow and no locked corner runs, where the level detector trips
+highest:
 
 | Row | Limit | Worst figure | Corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| hold_time_mismatch, 8 samples at slow_hot and fast_cold_fastpass | 1.3 us | 3.84 us | slow_hot | extracted | met | signoff run |
-| tm_ps_gate, TMI from either rail | 3.0 V | 1.70 V | slow_hot | extracted | met | signoff run |
-| tm_ps_junction | 5.0 V | 4.58 V | slow_hot | extracted | met | signoff run |
-| tm_nd_gate, TMI from either rail | 3.0 V | 2.12 V | slow_hot | extracted | met | signoff run |
+| hold_time_mismatch, 8 samples at slow_hot and fast_cold_fastpass | 1.3 us | 3.72 us | slow_hot | extracted | met | signoff run |
+| tm_ps_gate, TMI from either rail | 3.0 V | 1.66 V | slow_hot | extracted | met | signoff run |
+| tm_ps_junction | 5.0 V | 4.57 V | slow_hot | extracted | met | signoff run |
+| tm_nd_gate, TMI from either rail | 3.0 V | 2.07 V | slow_hot | extracted | met | signoff run |
 | tm_nd_junction | 5.0 V | 4.47 V | slow_hot | extracted | met | signoff run |
-| supply_edge_clamp, 1 us power-up and 1 us recovery at 1.32 V | 1 mA | 0.060 mA | slow | extracted | met | signoff run |
-| supply_edge_no_hold, time at 100 mA or more after a 0.1 us power-up or 50 ns recovery at 1.32 V | 1 us | 0.42 us | slow | extracted | met | signoff run |
+| supply_edge_clamp, 1 us power-up and 1 us recovery at 1.32 V | 1 mA | 0.084 mA | fast | extracted | met | signoff run |
+| supply_edge_no_hold, time at 100 mA or more after a 0.1 us power-up or 50 ns recovery at 1.32 V | 1 us | 0.52 us | fast_cold | extracted | met | signoff run |
+| hbm_ps_gate_slow_cold_fastpass, 2 kV PS gate, slow transistors, fast passives, -20 C | 3.0 V | 2.75 V | slow_hot at -20 C | extracted | met | signoff run |
+| hbm_nd_gate_slow_cold_fastpass, 2 kV ND gate, slow transistors, fast passives, -20 C | 3.0 V | 2.69 V | slow_hot at -20 C | extracted | met | signoff run |
 
 The mismatch row keeps 1.3 us, 30% over the specification's 1 us, in every sample. At typical, slow and fast_cold
 the hold outlasts the bench's 5 us record.
@@ -152,7 +164,7 @@ the hold outlasts the bench's 5 us record.
 The worst strikes at 2 kV are PS for the gate and ND for the pad, both at slow_hot (`make plots`, which runs
 `make hbm`; drawn cells extracted):
 
-| PS, slow_hot: gate 2.62 V, pad 4.23 V | ND, slow_hot: gate 2.58 V, pad 4.26 V |
+| PS, slow_hot: gate 2.66 V, pad 4.24 V | ND, slow_hot: gate 2.62 V, pad 4.26 V |
 |---|---|
 | ![](img/hbm_ps_slow_hot_2kv.png) | ![](img/hbm_nd_slow_hot_2kv.png) |
 
@@ -219,16 +231,17 @@ between corners or runs.
 
 | Corner | Pad, model | Pad, transistors | Error | Gate, model | Gate, transistors |
 |---|---|---|---|---|---|
-| typical | 3.94 V | 3.99 V | 1.32% | 2.46 V | 2.51 V |
-| slow | 4.12 V | 4.12 V | 0.06% | 2.55 V | 2.60 V |
-| fast | 3.83 V | 3.89 V | 1.70% | 2.39 V | 2.41 V |
-| slow_hot | 4.25 V | 4.24 V | 0.10% | 2.60 V | 2.63 V |
-| fast_cold | 3.67 V | 3.74 V | 2.01% | 2.55 V | 2.39 V |
-| fast_cold_fastpass | 3.66 V | 3.74 V | 1.93% | 2.71 V | 2.38 V |
+| typical | 3.93 V | 3.98 V | 1.27% | 2.46 V | 2.51 V |
+| slow | 4.12 V | 4.12 V | 0.07% | 2.53 V | 2.60 V |
+| fast | 3.83 V | 3.89 V | 1.51% | 2.40 V | 2.40 V |
+| slow_hot | 4.25 V | 4.24 V | 0.30% | 2.60 V | 2.63 V |
+| fast_cold | 3.67 V | 3.74 V | 1.87% | 2.32 V | 2.38 V |
+| fast_cold_fastpass | 3.66 V | 3.73 V | 1.82% | 2.34 V | 2.38 V |
 
-All figures of this table come from `signoff sim signoff/brunt.toml model -j 2` (2 kV PS, drawn cells extracted), which
+All figures of this table come from `signoff sim signoff/brunt.toml model -j 4` (2 kV PS, drawn cells extracted), which
 runs every corner. The bench's strike record is shorter than the HBM rows', so its transistor gate ends before the
-clamp's first pulse lets go and reads below the hbm_ps row at slow_hot (2.63 against 2.86 V). The `make sweep`
+clamp's first pulse lets go and reads below the hbm_ps row at slow_hot (2.63 against 2.66 V). TRIG's pull-up time
+is fitted on the timer's supply ramp, where the hold node stays low, and MHN's slew on the strike. The `make sweep`
 figures below were made before the level detector and were not run again.
 
 `make sweep` refits the model at typical, slow_hot and fast and runs 0.5 to 8 kV in the four modes. No point failed
@@ -255,8 +268,8 @@ slow_hot the model gives the 2 kV PS pad within 0.6% and the ND pad within 0.6%,
 | brunt_primary | 176 x 155 um | 248 hv fingers of 20 um | 124 units of two fingers (ng = 2) |
 | brunt_tmin | 179 x 194 um | 222 hv fingers, 2 rhigh, 1 cap_cmim | 110 units of two fingers and the rest as extracted |
 | brunt_clamp | 118 x 243 um | 750 hv fingers of 20 um, 18 cap_cmim | 75 units of ten fingers (ng = 10) and the caps |
-| brunt_timer | 158 x 59 um | 12 hv fingers, 4 rhigh, 3 cap_cmim | as extracted |
-| brunt_driver | 50 x 36 um | 36 hv fingers, 1 rppd | as extracted |
+| brunt_timer | 170 x 59 um | 12 hv fingers, 4 rhigh, 3 cap_cmim | as extracted |
+| brunt_driver | 50 x 36 um | 35 hv fingers, 1 rppd | as extracted |
 
 The primaries, the TM primaries and the clamp are simulated as the schematic's multi-finger instances, which make
 builds from Magic's extraction (`brunt_tools.netlist`) with each junction area summed, and the wiring capacitance
@@ -331,11 +344,6 @@ secondaries (a strike on TM is not modelled), the secondaries' capacitance (abou
 `cap_split` at typical), diffusion charge and temperature dependence, so it is valid only at the corner it was
 fitted at. The rail capacitance is fitted above 0.9 V, where the driver holds the clamp gate, and is about twice
 the true value below it. The model is not a noise model.
-
-**A crossing corner.** With slow transistors, fast passives and -20 C, a combination that the specification's
-ranges allow but no locked corner runs, the 2 kV PS gate reaches 3.02 V, over the 3.0 V row, because the level
-detector's trip is highest there (design notes, crossing corners). Every locked corner and the other nine
-crossings meet the row.
 
 **Sustained overvoltage.** The clamp treats a supply held above its rating as a strike that goes on, and holds the
 rail near 1 V to 2 V while the source can pass its current (see operation). The clamp is not rated for that current
