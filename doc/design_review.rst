@@ -5,7 +5,8 @@ The plan was reviewed before circuit work by reviewers who had only the specific
 limits. They worked concrete cases through it by hand and reported faults they could show. A second reading of the
 plan found five more cases (S1 to S5). The first landing was then reviewed in the same way, with single-corner runs
 and runs of single kit units (L1 to L7), and the drawn and extracted core once more, with a clean-clone CI run, a few
-single-corner runs and a reading of the drawn cells against their GDS and extracted netlists (M1 to M10). These
+single-corner runs and a reading of the drawn cells against their GDS and extracted netlists (M1 to M10). The landing of the rings, the
+hold and the CI budget was reviewed with a clean-clone CI run and further benches outside the tests (N1 to N6). These
 tables keep each finding, its fix and the bench or run that covers it. Where a fix belongs to a part that is not
 built yet, the case stands in ``signoff/pending`` or is marked open.
 
@@ -255,3 +256,67 @@ Review of the drawn core
        at each (16 fF at each end of RE and RT, 80 fF of RH, 32 fF of RTI and 16 fF of RTM), more than Magic's
        floating copy. Moving Magic's copy onto the terminals would count it twice.
      - ``rhigh_body`` bench of ``signoff/brunt.toml`` at typical
+
+Review of the rings, hold and CI landing
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - A powered part at fast whose supply, behind 0.5 ohm and the bond, recovers from a brown-out to 0 V in
+       50 ns, or powers up in 0.1 us. MSET set the hold whenever the rail rose by about 0.75 V within the edge
+       detector's 0.3 us, whatever level it reached, and the clamp then held the rail near 1.01 to 1.06 V with
+       439 mA for 5 us. A 1 us ramp at typical still passed 2.1 mA through the gate coupling.
+     - serious
+     - MSET now only powers a level detector, which sets the hold when the rail stands above a trip of 1.5 to
+       1.8 V. The clamp gate comes down through a 9 kohm RG alone and CE is 0.86 pF, so that a 2 kV strike has
+       mostly passed before the rail reaches the trip, also with slow transistors, fast passives and -20 C. The
+       datasheet states a supply requirement of 1 us or slower, power-up and recovery alike. A faster edge costs
+       a first pulse of at most 0.52 us and sets no hold. The design notes record the trade.
+     - ``supply_edge_clamp`` (1 us) and ``supply_edge_no_hold`` (0.1 us and 50 ns) at every corner;
+       ``hbm_ps_gate_slow_cold_fastpass`` and ``hbm_nd_gate_slow_cold_fastpass``; every HBM, hold, ramp and
+       step row of ``signoff/brunt.toml``; ``make supply`` for ramps from 0.1 to 10 us
+   * - N2
+     - DN's collector n-well ring reached VDD only along its bottom bar, through a 1 um Metal2 track about 77 um
+       long, and DP's ptap ring reached VSS the same way on Metal3, about 17 ohm from the header to the ring's
+       far side. The ring check asked only that a ring is closed and reaches its rail.
+     - serious
+     - Each collector ring of brunt_primary and brunt_tmin is strapped on all four sides with Metal1 and Metal2
+       and vias along its length, landing on bands at its rail. The ring check solves the drawn metal and cuts
+       at the kit's typical sheet and cut values and prints the worst ring-to-rail resistance: 0.763 ohm
+       (brunt_primary) and 0.696 ohm (brunt_tmin).
+     - ``collector_ring_ohm`` of ``signoff/brunt_primary.toml`` and ``signoff/brunt_tmin.toml``; the planted
+       ring fault ``tests/faults/primary_dn_collector.patch``
+   * - N3
+     - The clean-clone run judged added_cap and noise_ratio as errors, because the three attempt records that
+       the locked rows name did not exist.
+     - moderate
+     - The three records are written, each a different attempt with the runs of its figures, the third with the
+       design kept. Both rows read as unmet and out of reach, with their best figures in ``signoff/pending``.
+     - ``signoff run signoff/brunt.toml`` (the out-of-reach notes); doc/attempts
+   * - N4
+     - The README's first screen had no results table, only prose pointing to the datasheet.
+     - note
+     - The README's Results section holds a table of each binding row, its limit, the worst figure and its
+       corner, and the two pending rows with their figures, below the block diagram.
+     - README
+   * - N5
+     - ``make hbm MODE=ND CORNER=slow_hot KV=2`` printed the 4 kV stretch row as met on its 2 kV run.
+     - note
+     - ``make hbm`` prints only its own figures of the strike and leaves signoff's row verdicts in a log beside
+       the plot. The README says that the rows are signoff's lines.
+     - ``tests/test_hbm_args.py``
+   * - N6
+     - The receiver alone reads -309 fF at 1 GHz, and the macro without primaries still adds 139 fF, about
+       129 fF of it Rs in front of that input. The datasheet did not split the added figure.
+     - note
+     - The datasheet's capacitance section splits the added 2300 fF into the primaries with their pad bus
+       (2162 fF), the secondary diodes (10 fF) and the receiver's input read through Rs (129 fF).
+     - ``cap_split`` bench of ``signoff/brunt.toml`` at typical, which no row judges

@@ -10,18 +10,21 @@ forward diode current or MOS channel current, because the kit's compact models h
    DP: hv PMOS drain ─> VDD          DSP: lv PMOS drain ─> VDD
    DN: hv NMOS drain <─ VSS          DSN: lv NMOS drain <─ VSS
 
-  VDD ── RE ──┬── DET ──> MSET sets HOLD ── MHN ──> TRIG ──> NOR1 ──> INV2 ──> INV3 ──> GATE ──> clamp NMOS
-              CE           HOLD: CH, RH to VSS     RT, CT       TMI ──┘                 CG from VDD
-                                                                 │
-  TM ──┬── RTI (rhigh, 2 Mohm) ──────────────────────────────────┴── TMI: DSPT, DSNT, CTI
+  VDD ── RE ──┬── DET ──> MSET powers the level detector ──> MSETH sets HOLD (CH, RH to VSS)
+              CE            (MD1, MDL, MNS, RP, MFP; trips at 1.5 to 1.8 V)
+  HOLD ── MHN ──> TRIG ──> NOR1 ──> INV2 ──> INV3 ──> GATE ──> clamp NMOS
+                  RT, CT   TMI ──┘                    RG to VSS, CG from VDD
+                                 │
+  TM ──┬── RTI (rhigh, 2 Mohm) ──┴── TMI: DSPT, DSNT, CTI
        DPT, DNT: hv primaries into VDD and VSS, RTM pull-down to VSS
 ```
 
-A strike is steered by a primary diode into one rail, and the rail clamp carries it to the grounded pin. The edge
-detector (RE, CE) sees the fast rail edge and sets the hold node, which keeps the clamp on for microseconds. A slow
-supply ramp moves the detector by tens of millivolts, so it never sets the hold node. The test-mode pin TM holds the
-clamp gate low through the first driver stage, and has primaries and secondaries of its own, because a strike can
-land on it too.
+A strike is steered by a primary diode into one rail, and the rail clamp carries it to the grounded pin. The
+clamp's gate coupling and TRIG's lag turn the clamp on at the strike's edge. While the rail edge holds DET below the
+rail, MSET powers a level detector, which sets the hold node only if the rail stands above its trip, well above the
+1.32 V supply maximum. The hold node then keeps the clamp on for microseconds. A supply ramp or a recovery from a
+brown-out within the supply range can therefore never set the hold. The test-mode pin TM holds the clamp gate low
+through the first driver stage, and has primaries and secondaries of its own, because a strike can land on it too.
 
 ## Ports
 
@@ -35,15 +38,42 @@ land on it too.
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the results table with every figure, the main curves,
-the Verilog-A model and the limitations. In short, at 2 kV HBM in the four modes the receiver gate stays within
-2.62 V of a rail and the pad below 4.26 V at every corner (`signoff run signoff/brunt.toml`, drawn cells extracted,
-secondary stage and receiver on schematic), and every binding row is met except added_cap (2295 fF against 300 fF)
-and noise_ratio (4.36 against 1.8). Those two are out of reach in this kit's hv junction model after three recorded
-attempts (design notes) and stay in `signoff/pending` with their figures. The primaries are signed off on the
-kit's card as it reads their two-finger units, the more pessimistic of two readings; the datasheet gives the other.
-The model's 2 kV PS pad peak agrees with the extracted transistors within 1.9% at every corner (same run, bench
-model).
+Every figure below comes from `signoff run signoff/brunt.toml`, as `make test` and CI run it: the primaries, the TM
+input, the clamp, the timer and the driver drawn and simulated extracted, the secondary stage and the receiver on
+schematic. The worst figure is taken over the five locked corners and fast_cold_fastpass. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), gives the project's own rows, the main curves, the Verilog-A model and the
+limitations.
+
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+| hbm_ps_gate, receiver gate from either rail, 2 kV PS | at most 3.0 V | 2.66 V | slow_hot | met |
+| hbm_ns_gate, 2 kV NS | at most 3.0 V | 1.03 V | slow | met |
+| hbm_pd_gate, 2 kV PD | at most 3.0 V | 1.03 V | fast_cold_fastpass | met |
+| hbm_nd_gate, 2 kV ND | at most 3.0 V | 2.62 V | slow_hot | met |
+| hbm_ps_pad, bond pad against the grounded rail, 2 kV PS | at most 4.5 V | 4.24 V | slow_hot | met |
+| hbm_ns_pad, 2 kV NS | at most 4.5 V | 2.64 V | slow_hot | met |
+| hbm_pd_pad, 2 kV PD | at most 4.5 V | 2.61 V | slow_hot | met |
+| hbm_nd_pad, 2 kV ND | at most 4.5 V | 4.26 V | slow_hot | met |
+| main_typical, 2 kV PS gate | at most 3.0 V | 2.51 V | typical | met |
+| main_corners, 2 kV PS gate | at most 3.0 V | 2.66 V | slow_hot | met |
+| ramp_clamp, clamp current in a 10 us ramp to 1.32 V | at most 1 mA | 0.0055 mA | slow | met |
+| ramp_clamp_mismatch, 20 fixed-seed samples | at most 1 mA | 0.0055 mA | fast_cold | met |
+| step_gate, clamp gate after a 100 mV step of 1 ns | at most 0.3 V | 0.089 V | slow | met |
+| hold_time, rail at 2.5 V through 10 ohm | at least 1 us | 3.77 us | slow_hot | met |
+| testmode_rail, 1.32 V and 85 C | at most 3 uA | 0.13 uA | fast_cold at 85 C | met |
+| testmode_pad, 1.32 V and 85 C | at most 20 nA | 7.4 nA | fast at 85 C | met |
+| quiescent | at most 200 nA | 0.66 nA | typical | met |
+| tia_stability, phase margin | at least 45 deg | 97.9 deg | typical | met |
+| tia_startup | at most 1 us | 0 us | typical | met |
+| model_agreement, 2 kV PS pad | at most 10% | 1.87% | fast_cold | met |
+| added_cap, 0.6 V and 1 GHz | at most 300 fF | 2300 fF | typical | unmet, out of reach, in signoff/pending |
+| noise_ratio, 1 GHz | at most 1.8 | 4.37 | typical | unmet, out of reach, in signoff/pending |
+| hbm4 gate, 4 kV, four modes (stretch) | at most 3.3 V | 3.11 V (PS) | slow_hot | met, gates nothing |
+| added capacitance (stretch) | at most 200 fF | 2300 fF | typical | unmet, gates nothing |
+
+added_cap and noise_ratio are out of reach with the specification's hv primaries in this kit's junction model,
+after three recorded attempts (doc/attempts). The primaries are signed off on the kit's card as it reads their
+two-finger units, the more pessimistic of two readings; the datasheet gives the other.
 
 BRUNT has no digital logic. The test mode is a static transistor path through the driver's first stage, so the
 project has no logic bench, reset test or OpenROAD flow.
@@ -71,8 +101,8 @@ fingers instead.
 | brunt_tmin | TM junctions without their collector ring or tie ring, none | 0 |
 | brunt_tmin | worst collector ring to rail resistance, at most 1 ohm | 0.696 ohm |
 | brunt_clamp | rail at 1.33 A, gate on the rail, at most 1.75 V | 1.60 V, slow_hot |
-| brunt_timer | TRIG low after a rail edge, at least 1.0 us | 5.95 us, slow_hot |
-| brunt_driver | TRIG to GATE at 90% into the clamp's gates and coupling caps, at most 50 ns | 10.4 ns, slow_hot |
+| brunt_timer | TRIG low after a rail edge, at least 1.0 us | 7.38 us, slow_hot |
+| brunt_driver | TRIG to GATE at 90% into the clamp's gates and coupling caps, at most 50 ns | 10.2 ns, slow_hot |
 
 The ring rows come from our own check, `layout/ring_check.py`, because the kit's deck checks only the distance to
 a tie. It traces the nets from the labels and requires every PAD or TM junction to sit in its own tie ring and,

@@ -112,20 +112,20 @@ at -20 C (fast_cold_fastpass), where the hold once missed its row.
 | hbm pad peak, 2 kV, four modes | 4.5 V | 4.26 V (ND) | slow_hot | extracted | met | signoff run |
 | main_typical, 2 kV PS gate | 3.0 V | 2.51 V | typical | extracted | met | signoff run |
 | main_corners, 2 kV PS gate | 3.0 V | 2.66 V | slow_hot | extracted | met | signoff run |
-| added_cap, 0.6 V and 1 GHz | 300 fF | 2295 fF | typical | extracted | missed, out of reach after three attempts | signoff run |
+| added_cap, 0.6 V and 1 GHz | 300 fF | 2300 fF | typical | extracted | missed, out of reach after three attempts | signoff run |
 | ramp_clamp, 10 us ramp to 1.32 V | 1 mA | 0.0055 mA | slow | extracted | met | signoff run |
 | ramp_clamp_mismatch, 20 samples | 1 mA | 0.0055 mA | fast_cold | extracted | met | signoff run |
 | step_gate, 100 mV step of 1 ns | 0.3 V | 0.089 V | slow | extracted | met | signoff run |
 | hold_time, 2.5 V through 10 ohm | 1 us | 3.77 us | slow_hot | extracted | met | signoff run |
-| noise_ratio, 1 GHz | 1.8 | 4.36 | typical | extracted | missed, out of reach after three attempts | signoff run |
-| testmode_rail, 1.32 V, 85 C | 3 uA | 0.13 uA | fast | extracted | met | signoff run |
+| noise_ratio, 1 GHz | 1.8 | 4.37 | typical | extracted | missed, out of reach after three attempts | signoff run |
+| testmode_rail, 1.32 V, 85 C | 3 uA | 0.13 uA | fast_cold at 85 C | extracted | met | signoff run |
 | testmode_pad, 1.32 V, 85 C | 20 nA | 7.4 nA | fast | extracted | met | signoff run |
 | quiescent | 200 nA | 0.66 nA | typical | extracted | met | signoff run |
 | tia_stability | 45 deg | 97.9 deg | typical | extracted | met | signoff run |
 | tia_startup | 1 us | 0 us | all | extracted | met | signoff run |
 | model_agreement, 2 kV PS pad | 10% | 1.87% | fast_cold | model against extracted | met | signoff run |
 | 4 kV gate (stretch) | 3.3 V | 3.11 V (PS) | slow_hot | extracted | met, gates nothing | signoff run |
-| added capacitance (stretch) | 200 fF | 2295 fF | typical | extracted | missed, gates nothing | signoff run |
+| added capacitance (stretch) | 200 fF | 2300 fF | typical | extracted | missed, gates nothing | signoff run |
 
 The pad rows leave 0.24 V of margin and the gate rows 0.34 V. At 4 kV the pad reaches 6.4 V, so a primary junction
 and its hv oxide then see more than the 5 V that we allow, although the gate stays within the 3.3 V stretch limit.
@@ -178,8 +178,9 @@ below 0.3 A, where the early window still sees the gate rising. The primary DP d
 
 The pad capacitance at 1 GHz against the pad's bias, with and without the macro, at typical (`make plots`). The
 receiver's own loop is active only within about 50 mV of its 0.6 V operating point, where the receiver alone shows
-a negative capacitance of -309 fF. The row's figure at 0.6 V is therefore 2295 fF, while the macro adds 2.22 and
-2.19 pF at 0 and 1.2 V.
+a negative capacitance of -309 fF. The row's figure at 0.6 V is therefore 2300 fF (`signoff run`), while the macro
+adds 2.22 and 2.19 pF at 0 and 1.2 V. The curve was plotted before the collector rings were strapped, which added
+about 5 fF at 0.6 V, and was not plotted again.
 
 ![Pad capacitance against bias](img/pad_cap_bias.png)
 
@@ -191,17 +192,18 @@ cells extracted, secondary stage and receiver schematic):
 | Pad loaded with | Pad capacitance | Added against the receiver alone |
 |---|---|---|
 | the receiver alone | -309 fF | |
-| the whole macro and the receiver | 1986 fF | 2295 fF |
+| the whole macro and the receiver | 1992 fF | 2300 fF |
 | the macro without its primaries (Rs, the secondary diodes and their rail straps) and the receiver | -170 fF | 139 fF |
 | Rs alone in front of the receiver | -180 fF | 129 fF |
 
-The primaries with their pad bus therefore add 2157 fF and the secondary diodes 10 fF, while 129 fF is the
+The primaries with their pad bus therefore add 2162 fF and the secondary diodes 10 fF, while 129 fF is the
 receiver's own input read through the 60 ohm of Rs. The primaries sit in parallel with the rest at the pad, so
 their part is exactly the difference of the second and third rows. With this Rs and secondary stage, 139 fF stay whatever
 the primaries are, which leaves them 161 fF of the specification's 300 fF.
 
 The receiver's input-referred noise current density against frequency, with and without the macro, at typical
-(`make plots`). At 1 GHz it is 46.9 against 10.8 pA/rtHz, a ratio of 4.36. The ratio is 1.58 at 100 MHz and
+(`make plots`). At 1 GHz it is 47.0 against 10.8 pA/rtHz, a ratio of 4.37 (`signoff sim signoff/brunt.toml noise
+--corner typical`). The ratio is 1.58 at 100 MHz and
 passes the 1.8 limit near 130 MHz.
 
 ![Noise against frequency](img/noise_freq.png)
@@ -336,7 +338,8 @@ The pad row leaves the primaries about 2.2 V at 1.33 A, and through the hv bulk 
 junction. Even a clamp that held the rail at 0 V would leave the primaries only 4.3 V, about twice the current
 per fF that they have now, and about 1 pF. The series resistor's and the receiver's noise scale with the pad
 admittance that the primaries set, so the noise row follows the capacitance row. Both stay printed as unmet with
-their best figures (2295 fF and 4.36 on the ng = 2 reading that we sign off on; 1925 fF and 3.79 for the smaller
+their best figures (2300 fF and 4.37 on the ng = 2 reading that we sign off on, 2295 fF and 4.36 before the
+collector rings were strapped; 1925 fF and 3.79 for the smaller
 primaries that Magic's reading had allowed).
 
 **The model.** The model covers the pad's strikes and the rail. It leaves out the TM pin's primaries and

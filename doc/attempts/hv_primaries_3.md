@@ -58,6 +58,11 @@ The split of sizing C at 0.6 V and 1 GHz comes from the bench `cap_split`, which
 signoff/brunt.toml cap_split --corner typical -j 2` at commit 689271d): of the 2295 fF, the primaries with their
 drawn pad bus add 2157 fF, the secondary diodes 10 fF, and the receiver's inductive input read through Rs 129 fF.
 
+**After the collector rings were strapped.** Sizing C's primaries got Metal1 and Metal2 straps on all four sides
+of each collector ring, with no change to the units. The straps add about 5 fF at the pad: `signoff sim
+signoff/brunt.toml cap_split noise --corner typical -j 2` at commit bb1f02d
+reads 2300.5 fF and 4.365, and the primaries with their pad bus add 2162 fF of it.
+
 ## Why the rows stay unmet
 
 - The drop that the primaries may take grows only as far as the rail falls, and the rail stopped falling at
@@ -75,6 +80,6 @@ drawn pad bus add 2157 fF, the secondary diodes 10 fF, and the receiver's induct
   3.79 at 1925 fF, and the kept design gives 4.36 at 2295 fF, against 1.8.
 
 Both rows therefore stay unmet with the specification's blocks in this kit's models, and stay printed with the
-figures of the design signed off, 2295 fF and 4.36 at typical. The smallest figures measured, 1925 fF and 3.79,
+figures of the design signed off, 2300 fF and 4.37 at typical (2295 fF and 4.36 before the rings were strapped). The smallest figures measured, 1925 fF and 3.79,
 belong to sizing B, which holds the pad rows on Magic's reading alone. Primaries built from the kit's ESD diode
 cells are not among the specification's blocks and are not one of these attempts.
