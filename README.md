@@ -38,7 +38,7 @@ through the first driver stage, and has primaries and secondaries of its own, be
 
 ## Results
 
-Every figure below comes from `signoff run signoff/brunt.toml`, as `make test` and CI run it: the primaries, the TM
+Every figure below comes from `signoff run signoff/brunt.toml` in CI on a clean clone of commit b8a25ab: the primaries, the TM
 input, the clamp, the timer and the driver drawn and simulated extracted, the secondary stage and the receiver on
 schematic. The worst figure is taken over the five locked corners and fast_cold_fastpass. The datasheet,
 [doc/datasheet.md](doc/datasheet.md), gives the project's own rows, the main curves, the Verilog-A model and the
@@ -170,9 +170,9 @@ with OpenVAF, runs the tests of the waveform measurements, the model fits and th
 on every configuration in `signoff/`, and prints `signoff/pending`. CI runs the same through `.ci/run`, which also
 runs `make blocks`.
 
-On a clean clone of commit 500ed79 with an empty HOME, `time bash .ci/run` took 24.7 minutes of wall time and
-81 CPU-minutes of user time on 8 cores, against the 120 CPU-minutes that a machine with 2 cores can give CI. The
-longest single step is the kit's DRC of brunt_clamp, about 10 minutes on one thread.
+On a clean clone of commit b8a25ab with an empty HOME, `/usr/bin/time bash .ci/run` took 14.7 minutes of wall
+time and 46.3 CPU-minutes of user time on 8 cores, against the 120 CPU-minutes that a machine with 2 cores can give
+CI. The longest single step is the kit's DRC of brunt_clamp, 346 s on one thread.
 
 | Command | What it does |
 |---|---|
