@@ -59,7 +59,7 @@ limitations.
 | ramp_clamp, clamp current in a 10 us ramp to 1.32 V | at most 1 mA | 0.0055 mA | slow | met | 0.0055 mA, slow, met |
 | ramp_clamp_mismatch, 20 fixed-seed samples | at most 1 mA | 0.0055 mA | fast_cold | met | not judged again, the same blocks |
 | step_gate, clamp gate after a 100 mV step of 1 ns | at most 0.3 V | 0.089 V | slow | met | not judged again, the same blocks |
-| hold_time, rail at 2.5 V through 10 ohm | at least 1 us | 3.77 us | slow_hot | met | not judged again, the same blocks |
+| hold_time, longest stretch at 100 mA or more, rail driven from 0 V to 2.5 V through 10 ohm | at least 1 us | 3.77 us | slow_hot | met | not judged again, the same blocks |
 | testmode_rail, 1.32 V and 85 C | at most 3 uA | 0.13 uA | fast_cold at 85 C | met | 0.11 uA, fast_cold at 85 C, met |
 | testmode_pad, 1.32 V and 85 C | at most 20 nA | 7.4 nA | fast at 85 C | met | 9.2 nA, fast at 85 C, met |
 | quiescent | at most 200 nA | 0.66 nA | typical | met | 0.56 nA, typical, met |

@@ -31,11 +31,11 @@ The macro works from -20 to 85 C and has no trim.
 ## Operation
 
 **Normal operation.** With the part powered and TM low, the driver holds the clamp gate at VSS and the macro draws
-0.66 nA from the rail. The hold node is set only while the rail stands above the level detector's trip, about
-1.5 to 1.8 V across the corners, so no supply ramp or edge within 1.08 to 1.32 V sets it. The clamp passes at most
-0.0055 mA during a 10 us power-up. A 100 mV supply step of 1 ns lifts the clamp gate by at most 0.089 V. The
-primaries stay reverse biased with the pad at 0.6 V and load it with about 2.3 pF (see the limitations). The
-supply requirement below states how fast the supply may rise.
+0.66 nA from the rail at typical. The hold node is set only while the rail stands above the level detector's trip,
+about 1.5 to 1.8 V across the corners, so no supply ramp or edge within 1.08 to 1.32 V sets it. The clamp passes at
+most 0.0055 mA during a 10 us power-up. A 100 mV supply step of 1 ns lifts the clamp gate by at most 0.089 V. The
+primaries stay reverse biased with the pad at 0.6 V and load it with about 2.3 pF (see the limitations). The supply
+requirement below states how fast the supply may rise.
 
 **During a strike.** A strike on the pad is steered by a primary into a rail. In PS and ND mode it goes through the
 rail clamp to the grounded pin. In NS and PD mode it goes straight into the grounded rail through DN or DP. The
@@ -50,9 +50,10 @@ and the receiver gate stays below 2.66 V (slow_hot), and below 2.75 V with slow 
 -20 C, where the trip is highest.
 
 **Test mode.** With TM high the NOR stage holds the clamp gate low, so that a tester can screen the pin and rail
-leakage for ESD damage. At 1.32 V and 85 C the macro draws at most 0.13 uA from the rail and the pad leaks at most
-7.4 nA at 0.6 V. TM reaches the NOR through RTI and CTI with a time constant of about 4.5 us. TM is pulled down by
-RTM, so an unpowered part, or one whose TM floats, is protected. The HBM benches leave TM floating.
+leakage for ESD damage. At 1.32 V and 85 C, at the five locked corners, the macro draws at most 0.13 uA from the
+rail and the pad leaks at most 7.4 nA at 0.6 V. TM reaches the NOR through RTI and CTI with a time constant of about
+4.5 us. TM is pulled down by RTM, so an unpowered part, or one whose TM floats, is protected. The HBM benches leave
+TM floating.
 
 The pad screen reads the net of leakages of both signs. At fast, 1.32 V and 85 C (`make testmode`), DP feeds
 28.5 nA and DSP 1.2 nA into the pad, while DN and DSN draw 11.9 and 10.4 nA out of it: 52 nA gross for a net of
@@ -62,10 +63,11 @@ large leak on either side but cannot tell a small one from the spread of healthy
 part's current (dp_na, dn_na, dsp_na, dsn_na, signed as current out of the pad) and their gross sum.
 
 **Sustained overvoltage.** A supply held above 1.32 V by a source stiff enough to pass the clamp's current is
-treated as a strike that does not end. With the rail driven at 2.5 V through 10 ohm the clamp releases after each
-hold, the rail rises to the level detector's trip and the clamp holds again, so the rail stays near 1 V but for a
-short rise at each release. When the drive returns to the supply, the clamp lets go (`make overdrive`; figures in
-the design notes).
+treated as a strike that does not end. With the rail driven from 0 V to 2.5 V through 10 ohm, the first pulse ends
+and the clamp current falls below 100 mA before the level detector sets the hold, and the hold_time figure is the
+stretch that follows. The clamp then releases after each hold, the rail rises to the level detector's trip and the
+clamp holds again, so the rail stays near 1 V but for a short rise at each release. When the drive returns to the
+supply, the clamp lets go (`make overdrive`; figures in the design notes).
 
 ## Supply requirement
 
@@ -116,7 +118,7 @@ at -20 C (fast_cold_fastpass), where the hold once missed its row.
 | ramp_clamp, 10 us ramp to 1.32 V | 1 mA | 0.0055 mA | slow | extracted | met | signoff run |
 | ramp_clamp_mismatch, 20 samples | 1 mA | 0.0055 mA | fast_cold | extracted | met | signoff run |
 | step_gate, 100 mV step of 1 ns | 0.3 V | 0.089 V | slow | extracted | met | signoff run |
-| hold_time, 2.5 V through 10 ohm | 1 us | 3.77 us | slow_hot | extracted | met | signoff run |
+| hold_time, longest stretch at 100 mA or more, rail driven from 0 V to 2.5 V through 10 ohm | 1 us | 3.77 us | slow_hot | extracted | met | signoff run |
 | noise_ratio, 1 GHz | 1.8 | 4.37 | typical | extracted | missed, out of reach after three attempts | signoff run |
 | testmode_rail, 1.32 V, 85 C | 3 uA | 0.13 uA | fast_cold at 85 C | extracted | met | signoff run |
 | testmode_pad, 1.32 V, 85 C | 20 nA | 7.4 nA | fast | extracted | met | signoff run |
@@ -146,7 +148,7 @@ highest:
 
 | Row | Limit | Worst figure | Corner | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| hold_time_mismatch, 8 samples at slow_hot and fast_cold_fastpass | 1.3 us | 3.72 us | slow_hot | extracted | met | signoff run |
+| hold_time_mismatch, the hold_time measure, 8 samples at slow_hot and fast_cold_fastpass | 1.3 us | 3.72 us | slow_hot | extracted | met | signoff run |
 | tm_ps_gate, TMI from either rail | 3.0 V | 1.66 V | slow_hot | extracted | met | signoff run |
 | tm_ps_junction | 5.0 V | 4.57 V | slow_hot | extracted | met | signoff run |
 | tm_nd_gate, TMI from either rail | 3.0 V | 2.07 V | slow_hot | extracted | met | signoff run |
