@@ -6,6 +6,8 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 FC = 0.5
 SOFT = 0.02
+# relative step of the replay fits' difference Jacobian, well above the replay's rtol of 1e-8
+REPLAY_DIFF_STEP = 1e-5
 
 
 class FitError(ValueError):
@@ -217,7 +219,10 @@ def _fit_wave(target, wave, start, lower, upper, x_scale, what, swing=None):
     The residual is taken as a share of swing, by default the target's own.
     """
     scale = max(np.ptp(target if swing is None else swing), 1e-3)
-    result = least_squares(lambda p: (wave(p) - target) / scale, start, bounds=(lower, upper), x_scale=x_scale)
+    # The default difference step lies within the replay's integration error. The Jacobian is then noise, and the
+    # trust region stops far from the minimum at a point that moves with the machine's BLAS kernels.
+    result = least_squares(lambda p: (wave(p) - target) / scale, start, bounds=(lower, upper), x_scale=x_scale,
+                           diff_step=REPLAY_DIFF_STEP)
     return _converged(result, what), float(1e3 * scale * np.sqrt(np.mean(result.fun ** 2)))
 
 
