@@ -6,7 +6,8 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 FC = 0.5
 SOFT = 0.02
-# relative step of the replay fits' difference Jacobian, well above the replay's rtol of 1e-8
+# replay tolerance, and the fits' difference step well above it
+REPLAY_RTOL = 1e-8
 REPLAY_DIFF_STEP = 1e-5
 
 
@@ -164,7 +165,7 @@ def fit_clamp(vgs, vds, current, vt, floor=1e-3):
 def _replay(time, derivative, initial):
     time = np.asarray(time, dtype=float)
     solution = solve_ivp(derivative, (time[0], time[-1]), [initial], method="LSODA", t_eval=time,
-                         rtol=1e-8, atol=1e-9, max_step=(time[-1] - time[0]) / 200)
+                         rtol=REPLAY_RTOL, atol=1e-9, max_step=(time[-1] - time[0]) / 200)
     if not solution.success or solution.y.shape[1] != len(time):
         raise FitError(f"the replay failed: {solution.message}")
     return solution.y[0]
