@@ -940,11 +940,11 @@ extracted.
   circuit TMI follows TM only through RTI and CTI, about 4.5 us. The model now has that lag as a state fitted from
   brunt_tmin. ND at 2 kV now gives 4.00 V at the pad at typical, and 4.28 V at slow_hot against the transistors'
   4.29 V there (``make sweep`` and ``signoff run``).
-- **The replay fits stopped short of their minimum.** The timer and driver stages are fitted by replaying their
-  equations with an integration tolerance of 1e-8, and least_squares took its difference Jacobian with a default
-  step inside that integration error. The trust region shrank to a stop far from the minimum, at a point that moved
-  with the machine's BLAS kernels. Fitted to a record made with a threshold of 0.5 V, MHN's slew read 0.438 V
-  (32 mV rms) with OpenBLAS's SkylakeX kernels and 0.494 V with its Haswell kernels, so tests/test_fit.py failed on
-  one machine and passed on another. A relative step of 1e-5 returns 0.5 V at 0 mV rms with the SkylakeX, Haswell
-  and Sandybridge kernels (set by OPENBLAS_CORETYPE). With it, model_agreement reads 1.51% at worst, at slow_hot
-  (``signoff sim signoff/brunt.toml model``, all six corners).
+- **The replay fits stopped short of their minimum.** The timer, driver and TM input stages are fitted by replaying
+  their equations with an integration tolerance of 1e-8, and least_squares took its difference Jacobian with a
+  default step inside that integration error. The trust region shrank to a stop far from the minimum, at a point
+  that moved with the machine's BLAS kernels. Fitted to a record made with a threshold of 0.5 V, MHN's slew read
+  0.438 V (32 mV rms) with OpenBLAS's SkylakeX kernels and 0.494 V with its Haswell kernels, so tests/test_fit.py
+  failed on one machine and passed on another. A relative step of 1e-5 returns 0.5 V at 0 mV rms with the SkylakeX,
+  Haswell and Sandybridge kernels (set by OPENBLAS_CORETYPE). With it, model_agreement reads 1.51% at worst, at
+  slow_hot (``signoff sim signoff/brunt.toml model``, all six corners).
