@@ -18,7 +18,7 @@ GDS := $(LAYOUTS:%=build/gds/%.gds)
 OWN := build/own/brunt_primary.spice build/own/brunt_primary_esd.spice build/own/brunt_tmin.spice build/own/brunt_clamp.spice
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlists layout model images test pytest signoff blocks crossings hbm noise overdrive supply testmode tlp sweep clean
+.PHONY: all netlists layout model images test pytest kitrules signoff blocks crossings hbm noise overdrive supply testmode tlp sweep clean
 
 all: netlists layout model
 
@@ -86,10 +86,15 @@ images: layout
 	done
 
 # CHECKS
-test: netlists layout model pytest signoff
+test: netlists layout model pytest kitrules signoff
 
 pytest:
 	python3 -m pytest -q tests
+
+# Three of the kit's layout rules (TM2.bR, TV2.d, LU.b) on every drawn cell and the assembly, which the kit's deck
+# as signoff runs it here does not report; brunt_tools/kitrules.py checks them as the Layout Rules read.
+kitrules: layout
+	python3 -m brunt_tools.kitrules signoff
 
 signoff: netlists layout model
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \

@@ -34,6 +34,8 @@ RING = 1.0
 STRIPE_MAX = 29.0       # below the 30 um that needs slits (Slt.c)
 STRIPE_SPACE = 5.0      # TM2.bR
 SPINE = (1.8, 4.4)      # gate spine, Metal2 to Metal5
+VSS_SPINE = (0.3, 6.3)  # TopMetal2 spine that joins the VSS stripes
+VDD_WEST = 9.3          # west end of the VDD stripes, 3 um past the VSS spine
 X_BAR = 5.0             # bars start 0.6 um past the spine
 X_ACTIVE = 5.4
 M5_CAP = CAP_SIDE + 2 * 0.6
@@ -321,12 +323,13 @@ for low, high in zip(vss_edges, vss_tops):
         low, high = middle - STRIPE_MAX / 2, middle + STRIPE_MAX / 2
     vss.append((low, high))
     add("TopMetal2", 0.3, low, WIDTH - 0.3, high)
-add("TopMetal2", 0.3, vss[0][0], 6.3, vss[-1][1])
+add("TopMetal2", VSS_SPINE[0], vss[0][0], VSS_SPINE[1], vss[-1][1])
 vdd_cuts = []
 for net, y1, y2, pair in stripes:
-    add("TopMetal2", 9.3, y1, WIDTH - 0.3, y2)
+    add("TopMetal2", VDD_WEST, y1, WIDTH - 0.3, y2)
     plate, island, mims = pair_plate[pair]
-    count = vias("TopVia2", plate.left, max(y1, plate.bottom), plate.right, min(y2, plate.top))
+    # The cap plate starts west of the stripe, and a TopVia2 lies wholly inside TopMetal2 (TV2.d).
+    count = vias("TopVia2", max(plate.left, VDD_WEST), max(y1, plate.bottom), plate.right, min(y2, plate.top))
     count += vias("TopVia2", plate.right + 0.6, island.bottom - 1.2, X_LINK[1], island.top + 1.2)
     vdd_cuts.append(count)
 for index, (low, high) in enumerate(vss):
@@ -411,7 +414,7 @@ for pair, (net, y1, y2, _) in enumerate(stripes):
     plate, island, mims = pair_plate[pair]
     share = rows_of_pair[pair] / fingers
     bar = drain_zone - 2 * BAR_GAP
-    rail = [("TopMetal2", y2 - y1, 9.3, WIDTH - 0.3), ("TopMetal1", plate.height(), plate.left, plate.right),
+    rail = [("TopMetal2", y2 - y1, VDD_WEST, WIDTH - 0.3), ("TopMetal1", plate.height(), plate.left, plate.right),
             ("TopMetal1", island.height() + 2.4, plate.right, X_LINK[1]),
             ("Metal5", island.height(), X_BAR, X_BAR_END)] + bar_metals(bar, X_BAR, X_BAR_END)
     charge("D", "rail", run(rail, feed, X_ACTIVE, X_END), share)

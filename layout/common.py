@@ -491,8 +491,10 @@ NEAR_M2_BACK = 0.8
 UNDER = 14.0
 TOP_STRAP = 7.0
 BAND_W = 6.0
-# TopMetal1 space from the bottom rail teeth (TM1.b), and TopMetal2 space between the bands (TM2.b)
+# TopMetal1 space from the bottom rail teeth (TM1.b), and TopMetal2 space at the bands' ends (TM2.b)
 TM1_SPACE, TM2_SPACE = 1.7, 2.0
+# Both bands are wider than 5 um and run side by side across the pair, so they keep TM2.bR's 5 um apart.
+BAND_SPACE = 5.0
 STRAP_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 
 
@@ -537,7 +539,7 @@ class DiodePair:
         self.arrays_floor = min(self.bottom, *(array.ring.bottom - array.guard for array in (dp, dn)))
         self.floor = self.arrays_floor
         upper = snap(self.bottom - TM1_SPACE)
-        lower = upper - BAND_W - TM2_SPACE
+        lower = upper - BAND_W - BAND_SPACE
         self.bands = {"vss": (upper - BAND_W, upper), "vdd": (lower - BAND_W, lower)}
         if self.collected:
             self.floor = min(self.floor, *(self.bands[array.collector["net"]][0] for _, array in self.collected))
