@@ -106,7 +106,7 @@ signoff/brunt_lowcap.toml.
 |---|---|---|
 | brunt_primary | forward drop at 1.33 A, at most 2.55 V | 2.51 V, slow_hot |
 | brunt_primary | PAD junctions without their collector ring or tie ring, none | 0 |
-| brunt_primary | worst collector ring to rail resistance, at most 1 ohm | 0.763 ohm |
+| brunt_primary | worst collector ring to rail resistance, at most 1 ohm | 0.764 ohm |
 | brunt_primary_esd (option) | PAD junctions without their collector ring or tie ring, none | 0 |
 | brunt_primary_esd (option) | worst collector ring to rail resistance, at most 1 ohm | 0.486 ohm |
 | brunt_tmin | forward drop at 1.33 A, at most 3.0 V | 2.78 V, slow_hot |
@@ -115,7 +115,10 @@ signoff/brunt_lowcap.toml.
 | brunt_clamp | rail at 1.33 A, gate on the rail, at most 1.75 V | 1.60 V, slow_hot |
 | brunt_timer | TRIG low after a rail edge, at least 1.0 us | 7.38 us, slow_hot |
 | brunt_driver | TRIG to GATE at 90% into the clamp's gates and coupling caps, at most 50 ns | 10.2 ns, slow_hot |
-| brunt (assembly) | drawn metal of the ND discharge path, at most 150 mohm | 132.7 mohm |
+| brunt (assembly) | drawn metal of the ND discharge path, at most 150 mohm | 133.4 mohm |
+
+The brunt_primary and brunt_tmin ring rows and the assembly's row come from `signoff sim` of their configurations
+(rings, paths) at commit 9bc7204.
 
 The ring rows come from our own check, `layout/ring_check.py`, because the kit's deck checks only the distance to
 a tie. It traces the nets from the labels and requires every PAD or TM junction to sit in its own tie ring and,
@@ -123,7 +126,7 @@ outside it, in a ring of the other type tied to the other rail (an n-well ring w
 a ptap ring at VSS round the wells of DP and DPT). The same check solves a resistor network of the drawn metal and
 cuts of each rail at the kit's typical sheet and cut resistances and prints the worst resistance from any contact
 of each ring to its rail's pin shape. The collector rings are strapped on all four sides down to bands on the top
-metals at their rails, and read 0.763 ohm at worst, against about 17 ohm when each reached its rail through one
+metals at their rails, and read 0.764 ohm at worst, against about 17 ohm when each reached its rail through one
 1 um track; the tie rings read up to 0.787 ohm.
 
 `make layout` prints the drawn resistance of each discharge path from the kit's typical sheet and cut resistances,
@@ -137,13 +140,13 @@ and writes it beside the GDS for the top cell, which adds it in series with the 
 | option: DP units to VDD, DN units to VSS | 40.9 and 53.3 mohm |
 | clamp, VDD taps to drains and sources to VSS taps | 9.3 and 11.3 mohm |
 | secondary, PAD port to the RXIN tap (Rs aside), and the tap through DSP to VDD and DSN to VSS | 2.48, 3.22 and 3.14 ohm |
-| assembly straps, the primaries' VDD and VSS headers to the clamp's stripes | 32.2 and 31.9 mohm |
-| assembly straps, the TM primaries' VDD and VSS headers to the clamp | 58.2 and 74.4 mohm |
-| assembly straps, the secondary's VDD and VSS bars to the clamp, and PAD to Rs | 242, 211 and 311 mohm |
-| ND and PS discharge paths, pad port to the clamp and back | 132.7 and 132.3 mohm |
+| assembly straps, the primaries' VDD and VSS headers to the clamp's stripes | 33.0 and 32.6 mohm |
+| assembly straps, the TM primaries' VDD and VSS headers to the clamp | 59.0 and 75.1 mohm |
+| assembly straps, the secondary's VDD and VSS bars to the clamp, and PAD to Rs | 245, 213 and 311 mohm |
+| ND and PS discharge paths, pad port to the clamp and back | 133.4 and 133.0 mohm |
 
 The assembled macro, brunt, places the drawn cells and straps them on the top metals (`layout/brunt.py`, 391 x
-404 um). Its configuration, signoff/brunt_assembly.toml, runs the kit's DRC on the whole macro, LVS against
+408 um). Its configuration, signoff/brunt_assembly.toml, runs the kit's DRC on the whole macro, LVS against
 cells/brunt.spice with its metal resistors shorted, and the ND path row in the table above. The datasheet's section
 on the assembled macro gives its ports, straps and latch-up distances.
 
@@ -174,6 +177,26 @@ The series resistor (rppd, 10 um wide) carries at most 31 mA at 2 kV (20 seconda
 that at 4 kV.
 
 The layout pictures in the datasheet come from `make images`.
+
+signoff's DRC does not report three rules of the SG13G2 Layout Rules where a cell breaks them, and neither does
+the kit's KLayout deck run alone on their tables:
+
+| Rule | What it asks | Held in our cells by |
+|---|---|---|
+| TM2.bR | 5 um beside a TopMetal2 line wider than 5 um, over a parallel run of more than 50 um | the VSS and VDD bands beneath each pair of primaries, 6 um wide, keep 5 um apart |
+| TV2.d | 0.5 um of TopMetal2 round every TopVia2 | the clamp's VDD TopVia2 arrays start at their stripes' west ends, not at the cap plates' |
+| LU.b | every part of N+Activ in the p-well within 20 um of a substrate tie | a ptap column beside the timer's MHN, whose fingers reach 21.5 um above the cell's ring |
+
+`make kitrules`, part of `make test`, runs our own check of the three, `brunt_tools/kitrules.py`, on every drawn
+cell that a configuration in signoff/ lists, the assembly included. It fails on a broken rule and on a layout that
+it cannot read. At commit 9bc7204 it finds the three rules kept in all eight layouts, and `signoff run --only
+drc,lvs` passes on every changed cell and on the assembly.
+
+## Known issues
+
+Breaks of the kit's rules or of our own limits that `signoff` does not show are listed here, each under its item
+name (CONFIG:drc:CELL/RULE for a kit rule) and with its figure. Figures that signoff judges and does not meet stay
+in signoff/pending. None is listed now.
 
 ## Planted faults
 
@@ -212,7 +235,8 @@ make test
 
 `make test` builds the netlists from the xschem schematics, the layouts from their scripts and the Verilog-A model
 with OpenVAF, runs the tests of the waveform measurements, the model fits and the TLP averaging, runs `signoff run`
-on every configuration in `signoff/`, and prints `signoff/pending`. CI runs the same through `.ci/run`, which also
+on every configuration in `signoff/`, and prints `signoff/pending`. Between the tests and signoff it checks three
+of the kit's layout rules on every layout (`make kitrules`). CI runs the same through `.ci/run`, which also
 runs `make blocks`.
 
 On a clean clone of commit 3a2ce1f with an empty HOME, `/usr/bin/time bash .ci/run` took 20.0 minutes of wall
@@ -230,6 +254,7 @@ thread (564 s of user time in a run of the DRC alone).
 | `make hbm ... PRIMARY=lowcap`, `make noise PRIMARY=lowcap`, `make testmode PRIMARY=lowcap` | the same on the low-capacitance option (signoff/brunt_lowcap.toml); PRIMARY=hv is the default, and any other name is refused before anything is built |
 | `make layout` | the GDS of every drawn cell and of the assembled macro in build/gds, with the drawn path resistance, the straps' current density and the latch-up distances |
 | `make images` | the layout pictures in doc/img |
+| `make kitrules` | TM2.bR, TV2.d and LU.b on every drawn cell and the assembly, which signoff's DRC does not report |
 | `make blocks` | the secondary's forward drop and the receiver bandwidth bench |
 | `make overdrive` | the clamp under a rail held at 2.5 V through 10 ohm for 12 us, then back to the supply, at typical, slow_hot and fast |
 | `make supply` | power-up ramps from 0.1 to 10 us and recovery edges from 50 ns to 5 us after a brown-out, through 0.5 ohm, at every corner; the clamp's peak, its time at 100 mA or more and the lowest rail, in build/supply/table.md |

@@ -269,8 +269,8 @@ slow_hot the model gives the 2 kV PS pad within 0.6% and the ND pad within 0.6%,
 
 | Cell | Size | Extracted devices | Simulated as |
 |---|---|---|---|
-| brunt_primary | 176 x 155 um | 248 hv fingers of 20 um | 124 units of two fingers (ng = 2) |
-| brunt_tmin | 179 x 194 um | 222 hv fingers, 2 rhigh, 1 cap_cmim | 110 units of two fingers and the rest as extracted |
+| brunt_primary | 176 x 158 um | 248 hv fingers of 20 um | 124 units of two fingers (ng = 2) |
+| brunt_tmin | 179 x 197 um | 222 hv fingers, 2 rhigh, 1 cap_cmim | 110 units of two fingers and the rest as extracted |
 | brunt_clamp | 118 x 243 um | 750 hv fingers of 20 um, 18 cap_cmim | 75 units of ten fingers (ng = 10) and the caps |
 | brunt_timer | 170 x 59 um | 12 hv fingers, 4 rhigh, 3 cap_cmim | as extracted |
 | brunt_driver | 50 x 36 um | 35 hv fingers, 1 rppd | as extracted |
@@ -293,15 +293,15 @@ each ring to its rail's pin shape:
 
 | Ring | Worst to its rail | Row |
 |---|---|---|
-| DN collector (n-well and ntap, VDD), DP collector (ptap, VSS) | 0.763 and 0.763 ohm | collector_ring_ohm, at most 1 ohm |
-| DNT collector, DPT collector | 0.689 and 0.696 ohm | collector_ring_ohm, at most 1 ohm |
+| DN collector (n-well and ntap, VDD), DP collector (ptap, VSS) | 0.764 and 0.763 ohm | collector_ring_ohm, at most 1 ohm |
+| DNT collector, DPT collector | 0.688 and 0.696 ohm | collector_ring_ohm, at most 1 ohm |
 | DN and DP tie rings | 0.787 and 0.716 ohm | printed |
-| DNT and DPT tie rings | 0.754 and 0.681 ohm | printed |
+| DNT and DPT tie rings | 0.754 and 0.682 ohm | printed |
 | DSN collector, DSP collector | 0.478 and 0.437 ohm | collector_ring_ohm, at most 1 ohm |
 | DSN and DSP tie rings | 0.517 and 0.416 ohm | printed |
 
-The figures come from `signoff run` of `signoff/brunt_primary.toml`, `signoff/brunt_tmin.toml` and
-`signoff/brunt_secondary.toml`. 10 mA injected at
+The figures come from `signoff sim` of the rings bench of `signoff/brunt_primary.toml` and
+`signoff/brunt_tmin.toml` at commit 9bc7204, and from `signoff run` of `signoff/brunt_secondary.toml`. 10 mA injected at
 the worst point of a ring lifts it by at most about 8 mV. 0.25 um pixels read the
 collector rings 2% higher. The straps add about 5 fF to the pad (`cap` at typical, 2295.1 to 2300.5 fF).
 
@@ -367,8 +367,8 @@ gate rows that the budget serves hold.
 
 ### Assembled macro
 
-The top cell brunt places the drawn cells and straps them on the top metals (`layout/brunt.py`, 391 x 404 um,
-0.158 mm2). The pad side is north. brunt_primary, mirrored so that its VSS header is on the west, sits over
+The top cell brunt places the drawn cells and straps them on the top metals (`layout/brunt.py`, 391 x 408 um,
+0.159 mm2). The pad side is north. brunt_primary, mirrored so that its VSS header is on the west, sits over
 brunt_clamp, and its two rail headers run on down either side of the clamp: VDD into the clamp's VDD stripe ends
 on both top metals, VSS over the clamp's west spine, which joins its VSS stripes. The clamp's VDD and VSS stripe
 ends interleave at its east edge, so one strap there could not reach both rails; the VSS current leaves through
@@ -379,23 +379,23 @@ and the driver and timer beneath tmin, beside the clamp's gate spine.
 
 | Port | Metal | x, y of the pin's centre | At |
 |---|---|---|---|
-| PAD | TopMetal2 | 301.8, 400.5 um | top end of the primary's pad header |
-| TM | TopMetal2 | 90.2, 397.5 um | top end of tmin's TM header |
-| RXIN | TopMetal2 | 182.0, 402.5 um | north edge, beside the secondary |
+| PAD | TopMetal2 | 301.8, 403.5 um | top end of the primary's pad header |
+| TM | TopMetal2 | 90.2, 400.5 um | top end of tmin's TM header |
+| RXIN | TopMetal2 | 182.0, 405.5 um | north edge, beside the secondary |
 | VDD | TopMetal2 | 367.9, 121.8 um | VDD column at the clamp's middle VDD stripe |
 | VSS | TopMetal2 | 247.0, 232.0 um | clamp's west spine, where the secondary's VSS strap lands |
 
 The receiver's rails tap the VDD and VSS ports, on the clamp's bars, as the top cell's netlist has them. Each strap
-is drawn and computed from the kit's typical sheet and cut values; extraction keeps capacitance only, so
-`build/gds/brunt_metal.sp` gives them to the top cell:
+is drawn and computed from the kit's typical sheet and cut values (`make layout` at commit 9bc7204); extraction
+keeps capacitance only, so `build/gds/brunt_metal.sp` gives them to the top cell:
 
 | Strap | Drawn | Most loaded part at the 2 kV peak |
 |---|---|---|
-| rstrap_vdd, primary's VDD header to the clamp's VDD stripes | 32.2 mohm | 31.9 mA/um on TopMetal2 |
-| rstrap_vss, primary's VSS header to the clamp's VSS stripes | 31.9 mohm | 38.3 mA/um on TopMetal2 where tmin's band crosses |
-| rstrap_tmd, tmin's VDD header to the clamp | 58.2 mohm | 46 mA/um on TopMetal1 under strip A |
-| rstrap_tms, tmin's VSS header to the clamp's VSS stripes | 74.4 mohm | 28.5 mA/um on TopMetal2 |
-| rstrap_secd, rstrap_secs, the secondary's rails to the clamp | 242 and 211 mohm | 2.4 mA/um at 31 mA |
+| rstrap_vdd, primary's VDD header to the clamp's VDD stripes | 33.0 mohm | 31.9 mA/um on TopMetal2 |
+| rstrap_vss, primary's VSS header to the clamp's VSS stripes | 32.6 mohm | 38.3 mA/um on TopMetal2 where tmin's band crosses |
+| rstrap_tmd, tmin's VDD header to the clamp | 59.0 mohm | 46 mA/um on TopMetal1 under strip A |
+| rstrap_tms, tmin's VSS header to the clamp's VSS stripes | 75.1 mohm | 28.5 mA/um on TopMetal2 |
+| rstrap_secd, rstrap_secs, the secondary's rails to the clamp | 245 and 213 mohm | 2.4 mA/um at 31 mA |
 | rstrap_spad, PAD port to Rs | 311 mohm | 7.8 mA/um at 31 mA |
 
 The top metals carry about two to three times the kit's DC rules during a strike, which bound nothing over
@@ -404,13 +404,13 @@ from the pad port through a primary and the clamp and back, sum as follows:
 
 | Path | Drawn | Plan |
 |---|---|---|
-| ND: pad path, DN's rail, VSS strap, clamp | 132.7 mohm | 150 mohm |
-| PS: pad path, DP's rail, VDD strap, clamp | 132.3 mohm | 150 mohm |
-| TM ND, TM PS | 193.8 and 177.5 mohm | none |
+| ND: pad path, DN's rail, VSS strap, clamp | 133.4 mohm | 150 mohm |
+| PS: pad path, DP's rail, VDD strap, clamp | 133.0 mohm | 150 mohm |
+| TM ND, TM PS | 194.6 and 178.3 mohm | none |
 
 With these straps and the secondary's own paths a 2 kV strike at slow_hot leaves the pad at 4.24 V (ND) and
 4.26 V (PS), and the receiver's gate at 2.66 V (ND) and 2.69 V (PS) (`signoff sim signoff/brunt.toml hbm_nd hbm_ps
---corner slow_hot --at kv=2`, every drawn cell extracted, the receiver on schematic). The straps alone, with the
+--corner slow_hot --at kv=2` at commit 9bc7204, every drawn cell extracted, the receiver on schematic). The straps alone, with the
 secondary on schematic, gave 4.23 and 4.26 V at the pad and 2.62 and 2.66 V at the gate, so the 30 to 36 mV at the
 gate are the secondary's own branches. A strike on TM gives 4.63 V (PS) and 4.49 V (ND) across the TM junctions,
 against 5 V.
@@ -423,13 +423,16 @@ own substrate ring on VSS. The distances follow from the floorplan:
 
 | From | To the timer | To the driver | Between them |
 |---|---|---|---|
-| DP | 186.6 um | 159.8 um | strip A, the channel and tmin's VSS strap |
-| DN | 159.7 um | 123.5 um | strip A, the channel and tmin's VSS strap |
-| DPT | 178.5 um | 140.6 um | tmin's own parts, its band and its VSS strap |
-| DNT | 178.5 um | 166.1 um | tmin's own parts, its band and its VSS strap |
+| DP | 189.2 um | 162.0 um | strip A, the channel and tmin's VSS strap |
+| DN | 162.7 um | 126.4 um | strip A, the channel and tmin's VSS strap |
+| DPT | 181.5 um | 143.6 um | tmin's own parts, its band and its VSS strap |
+| DNT | 181.5 um | 168.7 um | tmin's own parts, its band and its VSS strap |
 
-The kit's KLayout deck finds no violation in the assembly, latch-up rules included, and LVS against the top cell's
-netlist matches 395 devices and 5 ports (`signoff run signoff/brunt_assembly.toml`).
+signoff's DRC with the kit's KLayout deck finds no violation in the assembly, and LVS against the top cell's
+netlist matches 395 devices and 5 ports (`signoff run signoff/brunt_assembly.toml --only drc,lvs` at commit
+9bc7204). That DRC does not report TM2.bR, TV2.d or LU.b where they are broken, so `make kitrules` checks the
+three on every drawn cell and the assembly as the Layout Rules read, and finds them kept. LU.b holds for every part
+of each N+ diffusion, the timer's MHN included through the tie column beside it.
 
 ## Low-capacitance option
 
@@ -448,7 +451,7 @@ the macro with it at the six corners of signoff/brunt.toml. `make hbm`, `make no
 | | Specification's primaries (brunt_primary) | Low-capacitance option (brunt_primary_esd) |
 |---|---|---|
 | Devices | 64 and 60 two-finger hv drain junctions | 8 diodevdd_2kv and 6 diodevss_2kv |
-| Cell size | 176 x 155 um | 97.8 x 100.1 um |
+| Cell size | 176 x 158 um | 97.8 x 100.1 um |
 | added_cap, typical (limit 300 fF) | 2300 fF | 726 fF |
 | noise_ratio, typical (limit 1.8) | 4.37 | 1.96 |
 | Worst pad peak, 2 kV (limit 4.5 V) | 4.26 V, ND, slow_hot | 4.17 V, ND, slow_hot |
