@@ -91,8 +91,8 @@ test: netlists layout model pytest kitrules signoff
 pytest:
 	python3 -m pytest -q tests
 
-# Three of the kit's layout rules (TM2.bR, TV2.d, LU.b) on every drawn cell and the assembly, which the kit's deck
-# as signoff runs it here does not report; brunt_tools/kitrules.py checks them as the Layout Rules read.
+# Three of the kit's layout rules (TM2.bR, TV2.d, LU.b) on every drawn cell and the assembly, which signoff's DRC
+# does not report; brunt_tools/kitrules.py checks them as the Layout Rules read.
 kitrules: layout
 	python3 -m brunt_tools.kitrules signoff
 

@@ -870,7 +870,7 @@ Layout
   round devices tied to a pad, double rings between pad devices and the core, and a tie within 20 um of every
   diffusion. Every primary array already sits in its tie ring and a collector ring of the other type, so the
   assembly keeps the timer and the driver in their own substrate rings and as far as the floorplan puts them,
-  123.5 um from DN at the nearest. Both the deck's latch-up rules and our own LU.b check pass on the whole macro.
+  126.4 um from DN at the nearest. Both the deck's latch-up rules and our own LU.b check pass on the whole macro.
 - **Kit PCells that fail quietly.** KLayout ends a SystemExit with status 0, and a kit PCell given bad parameters
   draws an empty cell and goes on. The layout scripts raise RuntimeError on both, so a failed build stops make.
 - **Rule fixes in the first drawings.** Tie columns butted against the ring bars crowded the contacts (Cnt.b); they
@@ -881,14 +881,19 @@ Layout
 - **Three rules that signoff's DRC does not report.** The kit's deck, as signoff runs it and run alone on its
   tables, passes cells that break TM2.bR, TV2.d and LU.b. Its TV2.d measures only the edges that TopMetal2 faces,
   so a TopVia2 outside TopMetal2 passes, and its LU.b marks only an N+ diffusion that lies wholly beyond 20 um, so
-  the far end of a long one passes. Three places broke them. The bands beneath each pair of primaries are 6 um wide
-  and ran 2 um apart across the pair, so they now keep TM2.bR's 5 um, and brunt_primary and brunt_tmin are 3 um
-  taller. The clamp's VDD TopVia2 arrays were fitted to the cap plates, which start 3.7 um west of the stripes, so
-  they now start at the stripes' ends (9.28 against 9.25 mohm on the drain side). The timer's MHN reached 21.5 um
-  above the substrate ring, and a ptap column beside it, on its source bar, now keeps it within reach. Our own
-  check, ``brunt_tools/kitrules.py`` (``make kitrules``), reads the three rules as the Layout Rules state them on
-  every layout. On the cells of commit 43ec774 it finds seven items in five layouts, and on those of commit
-  9bc7204 none.
+  the far end of a long one passes. Three places broke them.
+
+  - The bands beneath each pair of primaries are 6 um wide and ran 2 um apart across the pair. They now keep
+    TM2.bR's 5 um, and brunt_primary and brunt_tmin are 3 um taller. The assembly's straps and paths grow by under
+    1 mohm each (ND 133.4 mohm, ``make layout``) and its latch-up distances by about 3 um.
+  - The clamp's VDD TopVia2 arrays were fitted to the cap plates, which start 3.7 um west of the stripes. They now
+    start at the stripes' ends, and the drain side reads 9.28 against 9.25 mohm.
+  - The timer's MHN reached 21.5 um above the substrate ring's bottom side. A ptap column beside it, on its source
+    bar, now keeps every part of it within reach.
+
+  Our own check, ``brunt_tools/kitrules.py`` (``make kitrules``), reads the three rules as the Layout Rules state
+  them on every layout. On the cells of commit 43ec774 it finds seven items in five layouts, and on those of
+  commit 9bc7204 none.
 - **The clamp's caps sit over its fingers.** The fingers and bars use Metal1 to Metal4, which leaves Metal5 and
   TopMetal1 over the rows for the 24 pF of gate coupling, whose TopMetal1 plate carries the drain current too.
   Beside the array the caps would add about 40% to the cell's area.

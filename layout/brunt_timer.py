@@ -137,7 +137,7 @@ def top_plate(mim, side, offset=0.0):
 
 
 # GUARD RING
-# One substrate ring on VSS round the cell. With MHN's tie column below, every part of N+ active lies within
+# One substrate ring on VSS round the cell. With the tie column beside MHN, every part of N+ active lies within
 # 20 um of a tie (LU.b).
 tap(layout, top, "ptap1", 0, 0, 1, HEIGHT)
 tap(layout, top, "ptap1", WIDTH - 1, 0, WIDTH, HEIGHT)
@@ -221,8 +221,8 @@ def wire_terminals(gate_bar, drains, active, gate, drain):
 
 y = ROW_Y + 1.0
 mhn = nmos(MHN, X_COL + 30.0, y, "VSS", "HOLD", "TRIG")
-# MHN's fingers reach 21.5 um above the ring, so a tie column on its west side, joined to its source bar, keeps
-# every part of its channel within 20 um of a tie (LU.b).
+# MHN's fingers reach 21.5 um above the ring's bottom side, so a tie column on its west side, joined to its
+# source bar, keeps every part of its channel within 20 um of a tie (LU.b).
 tap(layout, top, "ptap1", mhn.left - 2.5, mhn.bottom - 0.6, mhn.left - 1.5, mhn.top)
 box(layout, top, "Metal1", mhn.left - 2.42, mhn.bottom - 0.6, mhn.left - 1.0, mhn.bottom - 0.3)
 
