@@ -117,8 +117,9 @@ signoff/brunt_lowcap.toml.
 | brunt_driver | TRIG to GATE at 90% into the clamp's gates and coupling caps, at most 50 ns | 10.2 ns, slow_hot |
 | brunt (assembly) | drawn metal of the ND discharge path, at most 150 mohm | 133.4 mohm |
 
-The brunt_primary and brunt_tmin ring rows and the assembly's row come from `signoff sim` of their configurations
-(rings, paths) at commit 9bc7204.
+Every row above is from the clean-clone CI run of commit 6fb0efa. The forward drops, the clamp rail, the timer and
+the driver are simulated on the extracted cells; the ring rows and the assembly's row read the drawn GDS and its
+drawn metal.
 
 The ring rows come from our own check, `layout/ring_check.py`, because the kit's deck checks only the distance to
 a tie. It traces the nets from the labels and requires every PAD or TM junction to sit in its own tie ring and,
@@ -130,7 +131,8 @@ metals at their rails, and read 0.764 ohm at worst, against about 17 ohm when ea
 1 um track; the tie rings read up to 0.787 ohm.
 
 `make layout` prints the drawn resistance of each discharge path from the kit's typical sheet and cut resistances,
-and writes it beside the GDS for the top cell, which adds it in series with the extracted cells:
+and writes it beside the GDS for the top cell, which adds it in series with the extracted cells (figures of
+`make layout` at commit 6fb0efa, drawn GDS):
 
 | Path | Drawn |
 |---|---|
